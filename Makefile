@@ -1,0 +1,44 @@
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+CONFIG := signoff/merrin.toml
+
+.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 clean
+
+all: seq
+
+# SEQUENCER
+seq: build/seq/merrin_seq.spice
+
+build/seq/merrin_seq.json: rtl/merrin_seq.sv syn/merrin_seq.tcl
+	mkdir -p build/seq
+	MERRIN_LIBERTY=$(LIBERTY) MERRIN_OUT=build/seq TMPDIR=/tmp yosys -q -l build/seq/yosys.log -c syn/merrin_seq.tcl
+
+build/seq/merrin_seq.spice: build/seq/merrin_seq.json python/merrin/seqnet.py
+	PYTHONPATH=python $(PYTHON) -m merrin.seqnet $< $(CELLS_SPICE) $@
+
+# CONVERTER AT TYPICAL
+typ: seq
+	signoff sim $(CONFIG) conv_hi conv_lo --corner tt
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq
+	signoff run $(CONFIG)
+
+# DESIGN REVIEW RUNS
+dr1: seq
+	signoff sim $(CONFIG) blk_zcd --corner tt --at vout=1.0,3.0
+
+dr3: seq
+	signoff sim $(CONFIG) no_trip --corner tt
+
+dr7: seq
+	signoff sim $(CONFIG) supply_order --corner tt
+
+clean:
+	rm -rf build

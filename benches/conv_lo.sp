@@ -1,0 +1,12 @@
+Merrin converter at the 10 uW point, 100 cycles
+.include ../spice/merrin.spice
+.param vdd=3.3 vddd=1.2
+.param vin=0.5 rs=25.25k vout=2.0 hp=0 code=36
+.include rig.spice
+
+.control
+save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
+tran 1n 1.45m
+set filetype=binary
+write conv_lo.raw
+.endc

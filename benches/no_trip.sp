@@ -1,0 +1,52 @@
+Merrin with a zero-current comparator that never trips, 10 uW point
+.param vdd=3.3 vddd=1.2
+.param vin=0.5 rs=25.25k vout=2.0 hp=0 code=36
+.include ../spice/bgr.spice
+.include ../spice/osc.spice
+.include ../spice/ton.spice
+.include ../spice/psw.spice
+.include ../build/seq/merrin_seq.spice
+
+* SUPPLIES AND EXTERNAL PARTS
+Vdda vdda 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Vddd vddd 0 {vddd}
+Vrect rect 0 {2*vin}
+Rsource rect vin {rs}
+Creservoir vin 0 10n
+Vl lx1 lmid 0
+Lmain lmid lres 220u
+Rcoil lres lx2 21.1
+Cstore vout 0 10u
+Ven en_s 0 pwl(0 0 1u 0 1.002u {vddd})
+Ren en_s en 1k
+
+* CODE 36 AND LOW-POWER SWITCHES
+Vone one 0 {vddd}
+Rf2 one f2 1k
+Rf5 one f5 1k
+Rzero zero 0 1k
+
+* THE CONVERTER WITHOUT ITS ZERO-CURRENT PATH
+* zc and its logic copy are held low through 1 kOhm, as a comparator stuck low would hold them.
+Xbgr vdda 0 vref gbias gbias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
+Xosc vdda vddd 0 vref ibosc zero zero f2 zero zero f5 zero zero zero clk merrin_osc
+Xton vdda vddd 0 vref ibton ton_en ton_done merrin_ton
+Xpsw vin lx1 lx2 vout vdrv vddd 0 zero ph_on ph_off zc ibpsw s2g merrin_psw
+Xseq en clk ton_done zcd ph_on ph_off ton_en zcd_en vddd 0 merrin_seq
+Rzc zc 0 1k
+Rzcd zcd 0 1k
+Mload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
+Mload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
+
+.ic v(vout)={vout}
+.control
+save v(vout) i(vl) v(ph_off) v(ph_on) v(clk)
+tran 1n 36u
+meas tran vout_start find v(vout) at=1u
+meas tran vout_end find v(vout) at=36u
+meas tran il_min min i(vl) from=1u to=36u
+meas tran il_max max i(vl) from=1u to=36u
+let lost_nj = 0.5*10u*(vout_start^2 - vout_end^2)*1e9
+print lost_nj
+.endc

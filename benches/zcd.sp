@@ -1,0 +1,12 @@
+Merrin zero-current residual at the 10 uW point, three cycles
+.include ../spice/merrin.spice
+.param vdd=3.3 vddd=1.2
+.param vin=0.5 rs=25.25k vout=3.0 hp=0 code=36
+.include rig.spice
+
+.control
+save i(vl) v(xdut.s2g)
+tran 1n 42u
+set filetype=binary
+write zcd.raw
+.endc

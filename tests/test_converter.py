@@ -1,0 +1,226 @@
+import numpy as np
+import pytest
+from conftest import write_raw
+
+from merrin import converter
+
+PERIOD = 1e-6
+VDDD = 1.2
+
+
+def square(time, period=PERIOD, high=VDDD, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, high, 0.0)
+
+
+def grid(cycles=60, step=1e-9, period=PERIOD):
+    return np.arange(0, cycles * period + step / 2, step)
+
+
+def converter_waves(cycles=60, out_watt=600e-6, drive_watt=20e-6, vin=1.3, rs=2273.0, reservoir=None, input_ohm=2273.0):
+    time = grid(cycles)
+    vout = np.full_like(time, 2.5)
+    waves = {
+        "time": time,
+        "v(xdut.clk)": square(time, delay=0.25 * PERIOD),
+        "v(vinr)": np.full_like(time, vin) if reservoir is None else reservoir(time),
+        "v(vin)": np.full_like(time, vin),
+        "i(vmeas_in)": np.full_like(time, vin / input_ohm),
+        "v(vout)": vout,
+        "i(vcap)": out_watt / vout,
+        "v(vdrv)": np.full_like(time, 3.3),
+        "i(vdrv)": np.full_like(time, -drive_watt / 3.3),
+        "v(vdda)": np.full_like(time, 3.3),
+        "i(vdda)": np.full_like(time, -1e-6),
+        "v(vddd)": np.full_like(time, VDDD),
+        "i(vddd)": np.full_like(time, -0.5e-6),
+    }
+    return waves
+
+
+# WAVEFORM HELPERS
+
+def test_crossings_rising_and_falling_differ():
+    time = np.linspace(0, 1, 1001)
+    ramp = np.where(time < 0.5, time, 1 - time)
+    assert converter.crossings(time, ramp, 0.2) == pytest.approx([0.2])
+    assert converter.crossings(time, ramp, 0.2, rising=False) == pytest.approx([0.8])
+
+
+def test_integral_of_a_ramp_is_exact():
+    time = np.linspace(0, 2, 201)
+    assert converter.integral(time, 3 * time, 0.5, 1.5) == pytest.approx(3.0)
+
+
+def test_integral_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(converter.MeasureError, match="not inside the run"):
+        converter.integral(time, time, 0.5, 1.5)
+
+
+def test_vector_that_is_missing_fails():
+    with pytest.raises(converter.MeasureError, match="no vector"):
+        converter.vector({"time": np.zeros(2)}, "v(x)")
+
+
+def test_vector_with_nan_fails():
+    with pytest.raises(converter.MeasureError, match="not finite"):
+        converter.vector({"v(x)": np.array([0.0, np.nan])}, "v(x)")
+
+
+def test_flat_clock_fails():
+    time = grid(3)
+    with pytest.raises(converter.MeasureError, match="never clocked"):
+        converter.clock_edges({"time": time, "v(xdut.clk)": np.zeros_like(time)}, "v(xdut.clk)")
+
+
+# EFFICIENCY
+
+def test_efficiency_of_a_known_power_flow():
+    available = 1.3 ** 2 / 2273
+    figures, _ = converter.efficiency(converter_waves(out_watt=0.8 * available, drive_watt=0.1 * available), 1.3, 2273, 10e-9)
+    assert figures["eff_pct"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_efficiency_subtracts_the_drive_energy():
+    available = 1.3 ** 2 / 2273
+    more = converter.efficiency(converter_waves(out_watt=0.8 * available, drive_watt=0.0), 1.3, 2273, 10e-9)[0]["eff_pct"]
+    less = converter.efficiency(converter_waves(out_watt=0.8 * available, drive_watt=0.2 * available), 1.3, 2273, 10e-9)[0]["eff_pct"]
+    assert more == pytest.approx(80.0, abs=0.01)
+    assert less == pytest.approx(60.0, abs=0.01)
+
+
+def test_window_starts_once_the_reservoir_settles():
+    def reservoir(time):
+        return 1.3 + 0.2 * np.exp(-time / 5e-6)
+    figures, (start, _) = converter.efficiency(converter_waves(reservoir=reservoir), 1.3, 2273, 10e-9)
+    energy_step = lambda t: 0.5 * 10e-9 * abs(reservoir(t + PERIOD) ** 2 - reservoir(t) ** 2)
+    available = 1.3 ** 2 / 2273 * PERIOD
+    assert energy_step(start) <= 0.01 * available
+    assert energy_step(start - PERIOD) > 0.01 * available
+    assert figures["window_cycles"] < 59
+
+
+def test_reservoir_that_never_settles_fails():
+    def reservoir(time):
+        return 1.3 + 1e5 * time
+    with pytest.raises(converter.MeasureError, match="settled"):
+        converter.efficiency(converter_waves(reservoir=reservoir), 1.3, 2273, 10e-9)
+
+
+def test_input_resistance_and_control_power():
+    waves = converter_waves(input_ohm=2000.0)
+    assert converter.input_resistance(waves, 5e-6, 50e-6) == pytest.approx(2000.0)
+    assert converter.control_power(waves, 5e-6, 50e-6) == pytest.approx(3.3 + 0.6)
+
+
+def test_input_resistance_with_no_input_current_fails():
+    waves = converter_waves()
+    waves["i(vmeas_in)"] = -waves["i(vmeas_in)"]
+    with pytest.raises(converter.MeasureError, match="draws nothing"):
+        converter.input_resistance(waves, 5e-6, 50e-6)
+
+
+# CYCLES
+
+def phase_waves(cycles=6, missing_zc=(), late_off=(), swapped=()):
+    """Phases at 1 MHz: clk rises at 0.25 us, on phase 0.30 to 0.74 us, off phase 0.74 to 0.97 us, zc at 0.96 us."""
+    time = grid(cycles + 1, step=1e-9)
+    on, off, zc = (np.zeros_like(time) for _ in range(3))
+    for k in range(cycles):
+        base = k * PERIOD + 0.25 * PERIOD
+        on_span = (base + 0.05e-6, base + 0.49e-6)
+        off_span = (base + 0.49e-6, base + (0.9e-6 if k in late_off else 0.72e-6))
+        if k in swapped:
+            on_span, off_span = (base + 0.3e-6, base + 0.5e-6), (base + 0.05e-6, base + 0.25e-6)
+        on[(time >= on_span[0]) & (time < on_span[1])] = VDDD
+        off[(time >= off_span[0]) & (time < off_span[1])] = VDDD
+        if k not in missing_zc:
+            zc[(time >= off_span[1] - 0.01e-6) & (time < off_span[1] + 0.005e-6)] = VDDD
+    return {"time": time, "v(xdut.clk)": square(time, delay=0.25 * PERIOD), "v(xdut.ph_on)": on, "v(xdut.ph_off)": off, "v(xdut.zcd)": zc}
+
+
+def test_every_good_cycle_counts():
+    assert converter.charge_cycles(phase_waves(), 100) == (6, 6)
+
+
+def test_cycle_without_zero_current_trip_is_not_counted():
+    assert converter.charge_cycles(phase_waves(missing_zc=(2,)), 100) == (5, 6)
+
+
+def test_cycle_with_off_phase_before_on_phase_is_not_counted():
+    assert converter.charge_cycles(phase_waves(swapped=(1, 4)), 100) == (4, 6)
+
+
+def test_only_the_first_periods_are_counted():
+    assert converter.charge_cycles(phase_waves(), 3) == (3, 3)
+
+
+def test_diode_time_per_cycle():
+    time = grid(3, step=0.1e-9)
+    lx1 = np.where((time % PERIOD > 0.5e-6) & (time % PERIOD < 0.502e-6), -0.7, 0.0)
+    lx2 = np.where((time % PERIOD > 0.6e-6) & (time % PERIOD < 0.6035e-6), 3.2, 1.0)
+    waves = {"time": time, "v(xdut.clk)": square(time), "v(lx1)": lx1, "v(lx2)": lx2, "v(vout)": np.full_like(time, 2.5)}
+    assert converter.diode_times(waves) == pytest.approx([5.5, 5.5], abs=0.15)
+
+
+# RESIDUAL
+
+def triangle_waves(turn_off, peak=1e-3, rise=440e-9, fall=110e-9, cycles=3, period=11e-6):
+    time = np.arange(0, cycles * period, 0.5e-9)
+    phase = time % period
+    current = np.where(phase < rise, peak * phase / rise, peak * (1 - (phase - rise) / fall))
+    current = np.where(phase > rise + fall, 0.0, current)
+    gate = np.where((phase > rise + 2e-9) & (phase < rise + turn_off), 3.3, 0.0)
+    return {"time": time, "i(vl)": current, "v(xdut.s2g)": gate}
+
+
+def test_residual_of_an_early_turn_off():
+    found = converter.residuals(triangle_waves(turn_off=99e-9))
+    assert len(found) == 3
+    assert found == pytest.approx([10.0] * 3, abs=0.3)
+
+
+def test_residual_of_a_late_turn_off_is_negative():
+    waves = triangle_waves(turn_off=121e-9)
+    waves["i(vl)"] = np.where((waves["time"] % 11e-6 > 550e-9) & (waves["time"] % 11e-6 < 600e-9),
+                              -1e-3 * (waves["time"] % 11e-6 - 550e-9) / 110e-9, waves["i(vl)"])
+    assert converter.residuals(waves) == pytest.approx([-10.0] * 3, abs=0.3)
+
+
+def test_residual_without_switching_fails():
+    waves = triangle_waves(turn_off=99e-9)
+    waves["v(xdut.s2g)"] = np.zeros_like(waves["time"])
+    with pytest.raises(converter.MeasureError, match="never rises"):
+        converter.residuals(waves)
+
+
+# COMMAND
+
+def test_command_prints_drift_with_its_sign(tmp_path, monkeypatch, capsys):
+    for name, ohm in (("own.raw", 2400.0), ("ref.raw", 2000.0)):
+        waves = converter_waves(cycles=12, input_ohm=ohm)
+        write_raw(tmp_path / name, {key: np.broadcast_to(value, waves["time"].shape) for key, value in waves.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["drift", "own.raw", "ref.raw", "--vin", "1.3", "--rs", "2273"]) == 0
+    printed = capsys.readouterr().out
+    assert "drift_pct = 20" in printed
+    assert converter.main(["drift", "ref.raw", "own.raw", "--vin", "1.3", "--rs", "2273"]) == 0
+    assert "drift_pct = -16.6667" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["efficiency", "none.raw", "--vin", "1.3", "--rs", "2273"]) == 1
+    assert "no such raw file" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "bad.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\nBinary:\n\x00\x01")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["residual", "bad.raw"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_suffixes_of_resistance():
+    assert converter._number("25.25k") == pytest.approx(25250)
+    assert converter._number("2273") == 2273
