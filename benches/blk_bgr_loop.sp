@@ -1,0 +1,54 @@
+Merrin bgr loop gain bench
+
+.param vdd=3.3 vddd=1.2
+.include ../spice/bgr.spice
+.option method=gear reltol=1e-4
+
+* SUPPLY
+VSUP vdda 0 {vdd}
+VGND vss 0 0
+
+* BANDGAP WITH OPEN LOOP
+XBGR vdda vss vref ga gp ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
+
+* LOOP BREAK
+* The loop is opened at a high-impedance node, so plain voltage injection would drop the mirror gate load.
+* Two ac runs (series voltage, then shunt current) give the loading-free return ratio instead.
+VINJ gp ga dc 0 ac 1
+IINJ vss gp dc 0 ac 0
+
+* LOADS
+XDOSC ibosc ibosc vss vss sg13_hv_nmos w=1u l=4u
+XDTON ibton ibton vss vss sg13_hv_nmos w=1u l=4u
+XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
+XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
+XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u
+XGREF vss vref vss vss sg13_hv_nmos w=2u l=1u
+
+.control
+ac dec 20 1 100meg
+let vdrive = v(ga)
+let vload = v(gp)
+let iwire = -i(vinj)
+
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 100meg
+let vnode = v(gp)
+let inode = -i(vinj)
+
+* RETURN RATIO
+let yload = ac1.iwire/ac1.vload
+let ydrive = ac1.iwire - inode*ac1.vload/vnode
+let gforward = ydrive + inode/vnode
+let loop = -gforward/(ydrive + yload)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+meas ac dc_db find loop_db at=1
+let pm_deg = 180 + phase_deg
+print pm_deg ugf_hz dc_db
+.endc
+
+.end

@@ -1,0 +1,89 @@
+merrin zero-current detector block bench (merrin_zls and merrin_zcmp)
+.param vdd=3.3 vddd=1.2
+.param vout=3.0 vin=0.5
+.param tstart=50n ton=440n tdead=5n tenable=750n tperiod=11.1u
+.param toff={tstart+450n}
+.param twindow={tenable+300n}
+.option method=gear reltol=1e-4
+
+.include ../spice/zls.spice
+.include ../spice/zcmp.spice
+
+* SUPPLIES
+VDDZ vdda_zls 0 {vdd}
+VDDC vdda_zcmp 0 {vdd}
+VDRV vdrv 0 {vdd}
+VDDD vddd 0 {vddd}
+VREF vref 0 {vdd}
+VOUT vout 0 {vout}
+VIN vin 0 {vin}
+IBZ vref ib_zls 50n
+IBC vref ib_zcmp 50n
+
+* ENABLE AND PHASES
+VEN en_src 0 pulse(0 {vddd} {tstart} 2n 2n {tenable} 1)
+REN en_src zcd_en 1k
+VON on_src 0 pulse(0 1 {tstart+10n} 1n 1n {ton-2n} 1)
+VOFF off_src 0 pulse(1 0 {tstart+10n} 1n 1n {ton-2n} 1)
+VOFFN offn_src 0 pulse({vdd} 0 {toff+tdead} 2n 2n 1 1)
+ROFFN offn_src offn 1k
+
+* POWER STAGE
+* Ideal switches stand in for S1, S3 and S4, and S2 is the kit device the replica is scaled from.
+.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e10
+S1 vin lx1 on_src 0 swm
+S3 lx2 0 on_src 0 swm
+S4 lx2 vout off_src 0 swm
+L1 lx1 lxm 220u
+RL lxm lxi 21.1
+VIL lxi lx2 0
+XS2 lx1 s2g 0 0 sg13_hv_nmos w=60u l=0.45u ng=6
+CLX1 lx1 0 1p
+CLX2 lx2 0 1p
+.model swdamp sw vt={vdd/2} vh=0.1 ron=100 roff=1e10
+S5 lx1 lx2 q 0 swdamp
+
+* S2 TURN-OFF LATCH AND DRIVER
+XL1 q offn qb vdrv 0 merrin_bench_nor
+XL2 qb zc q vdrv 0 merrin_bench_nor
+XL3 gd q offn vdrv 0 merrin_bench_nor
+RG gd s2g 1k
+
+.subckt merrin_bench_nor y a b vdd vss
+XP1 m a vdd vdd sg13_hv_pmos w=8u l=0.4u
+XP2 y b m vdd sg13_hv_pmos w=8u l=0.4u
+XN1 y a vss vss sg13_hv_nmos w=2u l=0.45u
+XN2 y b vss vss sg13_hv_nmos w=2u l=0.45u
+.ends
+
+* BLOCKS UNDER TEST
+XZLS vdda_zls vddd 0 vout lx1 s2g zcd_en ib_zls outa outb merrin_zls
+XZCMP vdda_zcmp vddd 0 outa outb zcd_en s2g ib_zcmp zc zcd merrin_zcmp
+
+* LOADS
+CZC zc 0 20f
+XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
+XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
+
+.tran 0.1n {tstart+twindow+200n}
+
+* FIGURES
+.meas tran ipk max i(vil) from={toff-20n} to={toff+5n}
+.meas tran tcross when v(outa)=v(outb) rise=1 td={toff+tdead+10n}
+.meas tran tzc when v(zc)={vdd/2} rise=1 td={toff}
+.meas tran ts2off when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
+.meas tran ires find i(vil) when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
+.meas tran residual_pct param='100*ires/ipk'
+.meas tran delay_ns param='(tzc-tcross)*1e9'
+.meas tran loop_ns param='(ts2off-tcross)*1e9'
+.meas tran toff_ns param='(ts2off-toff)*1e9'
+
+* SUPPLY CURRENT, ONE LO-POINT PERIOD
+.meas tran qzls integ i(vddz) from={tstart} to={tstart+twindow}
+.meas tran qzcmp integ i(vddc) from={tstart} to={tstart+twindow}
+.meas tran izls_idle avg i(vddz) from={tstart+twindow} to={tstart+twindow+200n}
+.meas tran izcmp_idle avg i(vddc) from={tstart+twindow} to={tstart+twindow+200n}
+.meas tran zls_idda_na param='-1e9*(qzls+izls_idle*(tperiod-twindow))/tperiod'
+.meas tran zcmp_idda_na param='-1e9*(qzcmp+izcmp_idle*(tperiod-twindow))/tperiod'
+
+.end
