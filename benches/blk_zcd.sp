@@ -23,25 +23,25 @@ IBC vref ib_zcmp 50n
 * ENABLE AND PHASES
 VEN en_src 0 pulse(0 {vddd} {tstart} 2n 2n {tenable} 1)
 REN en_src zcd_en 1k
-VON on_src 0 pulse(0 1 {tstart+10n} 1n 1n {ton-2n} 1)
-VOFF off_src 0 pulse(1 0 {tstart+10n} 1n 1n {ton-2n} 1)
+VON on_src 0 pulse(0 {vdd} {tstart+10n} 1n 1n {ton-2n} 1)
+* S4 sees the full VDD gate drive at every V_out, as the ideal switch did.
+VS4 s4_gate 0 pulse({vout-vdd} {vout} {tstart+10n} 1n 1n {ton-2n} 1)
 VOFFN offn_src 0 pulse({vdd} 0 {toff+tdead} 2n 2n 1 1)
 ROFFN offn_src offn 1k
 
 * POWER STAGE
-* Ideal switches stand in for S1, S3 and S4, and S2 is the kit device the replica is scaled from.
-.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e10
-S1 vin lx1 on_src 0 swm
-S3 lx2 0 on_src 0 swm
-S4 lx2 vout off_src 0 swm
+* Kit switches driven straight from the bench stand in for the power stage's S1, S3 and S4.
+* S2 is the power stage's low-power half, which the replica is scaled from.
+XS1 lx1 on_src vin 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XS3 lx2 on_src 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XS4 lx2 s4_gate vout vout sg13_hv_pmos w=300u l=0.45u ng=30
 L1 lx1 lxm 220u
 RL lxm lxi 21.1
 VIL lxi lx2 0
-XS2 lx1 s2g 0 0 sg13_hv_nmos w=60u l=0.45u ng=6
+XS2 lx1 s2g 0 0 sg13_hv_nmos w=13u l=0.45u ng=2
 CLX1 lx1 0 1p
 CLX2 lx2 0 1p
-.model swdamp sw vt={vdd/2} vh=0.1 ron=100 roff=1e10
-S5 lx1 lx2 q 0 swdamp
+XS5 lx1 q lx2 0 sg13_hv_nmos w=5u l=0.45u
 
 * S2 TURN-OFF LATCH AND DRIVER
 XL1 q offn qb vdrv 0 merrin_bench_nor
@@ -57,7 +57,7 @@ XN2 y b vss vss sg13_hv_nmos w=2u l=0.45u
 .ends
 
 * BLOCKS UNDER TEST
-XZLS vdda_zls vddd 0 vout lx1 s2g zcd_en ib_zls outa outb merrin_zls
+XZLS vdda_zls vddd 0 vout lx1 s2g 0 zcd_en ib_zls outa outb merrin_zls
 XZCMP vdda_zcmp vddd 0 outa outb zcd_en s2g ib_zcmp zc zcd merrin_zcmp
 
 * LOADS

@@ -32,14 +32,15 @@ Rzero zero 0 1k
 Xbgr vdda 0 vref gbias gbias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
 Xosc vdda vddd 0 vref ibosc zero zero f2 zero zero f5 zero zero zero clk merrin_osc
 Xton vdda vddd 0 vref ibton ton_en ton_done merrin_ton
-Xpsw vin lx1 lx2 vout vdrv vddd 0 zero ph_on ph_off zc ibpsw s2g merrin_psw
+Xpsw vin lx1 lx2 vout vdrv vddd 0 zero ph_on ph_off zc ibpsw s2g s2gh merrin_psw
 Xseq en clk ton_done zcd ph_on ph_off ton_en zcd_en vddd 0 merrin_seq
 Rzc zc 0 1k
 Rzcd zcd 0 1k
-Mload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
-Mload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
+Xload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
+Xload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
 
-.ic v(vout)={vout}
+* The oscillator latch is set for the operating point, which the simulator would otherwise find balanced with the ramp still.
+.ic v(vout)={vout} v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
 .control
 save v(vout) i(vl) v(ph_off) v(ph_on) v(clk)
 tran 1n 36u

@@ -45,4 +45,6 @@ Rf8 f8_s f8 1k
 
 Xdut vin lx1 lx2 vout vdda vdrv vddd 0 en hp f0 f1 f2 f3 f4 f5 f6 f7 f8 merrin
 
-.ic v(vinr)={vin} v(vstore)={vout}
+* The oscillator starts discharging from just above its low level. Its latch is set for the operating point, because the
+* simulator otherwise finds the latch balanced and the ramp still, a point that noise would leave at once.
+.ic v(vinr)={vin} v(vstore)={vout} v(xdut.xosc.down)={vddd} v(xdut.xosc.up)=0 v(xdut.xosc.ramp)=0.3

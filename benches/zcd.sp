@@ -4,9 +4,10 @@ Merrin zero-current residual at the 10 uW point, three cycles
 .param vin=0.5 rs=25.25k vout=3.0 hp=0 code=36
 .include rig.spice
 
+* Idle stretches take steps of up to 20 ns.
 .control
 save i(vl) v(xdut.s2g)
-tran 1n 42u
+tran 1n 42u 0 20n
 set filetype=binary
 write zcd.raw
 .endc

@@ -9,11 +9,11 @@ Xosc VDDA VDDD VSS VREF IBOSC FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 F
 Xton VDDA VDDD VSS VREF IBTON TON_EN TON_DONE merrin_ton
 
 * ZERO-CURRENT DETECTION
-Xzls VDDA VDDD VSS VOUT LX1 S2G ZCD_EN IBZLS ZLSA ZLSB merrin_zls
+Xzls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IBZLS ZLSA ZLSB merrin_zls
 Xzcmp VDDA VDDD VSS ZLSA ZLSB ZCD_EN S2G IBZCMP ZC ZCD merrin_zcmp
 
 * POWER STAGE AND SEQUENCER
-Xpsw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IBPSW S2G merrin_psw
+Xpsw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IBPSW S2G S2GH merrin_psw
 Xseq EN CLK TON_DONE ZCD PH_ON PH_OFF TON_EN ZCD_EN VDDD VSS merrin_seq
 
 * WIRE LOADS
@@ -33,6 +33,7 @@ XCW11 PH_ON VSS cparasitic c=10f
 XCW12 PH_OFF VSS cparasitic c=10f
 XCW13 ZC VSS cparasitic c=10f
 XCW14 S2G VSS cparasitic c=5f
+XCW17 S2GH VSS cparasitic c=5f
 XCW15 ZLSA VSS cparasitic c=5f
 XCW16 ZLSB VSS cparasitic c=5f
 .ends merrin

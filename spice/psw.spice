@@ -35,7 +35,7 @@ XOUT left out vdrv vss merrin_psw_inv wn=1u wp=2u
 XOUTB out outb vdrv vss merrin_psw_inv wn=1u wp=2u
 .ends
 
-.subckt merrin_psw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IB S2G
+.subckt merrin_psw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IB S2G S2GH
 
 * BIAS
 XMB IB IB VSS VSS sg13_hv_nmos w=2u l=2u          $ long L keeps the mirror legs free of DIBL
@@ -99,12 +99,12 @@ XG3 lx1_high lx1_neg VDRV VSS merrin_psw_inv
 XG4 off lx1_neg s2_b VDRV VSS merrin_psw_nand2
 XG5 s2_b S2G VDRV VSS merrin_psw_inv wn=1u wp=2u      $ S2 and the zero-current replica
 XG6 S2G hp_drv s2h_b VDRV VSS merrin_psw_nand2
-XG7 s2h_b g2h VDRV VSS merrin_psw_inv wn=4u wp=8u     $ 0.4 pF of S2H
+XG7 s2h_b S2GH VDRV VSS merrin_psw_inv wn=4u wp=8u     $ 0.4 pF of S2H
 XG8 lx2_low lx2_high VDRV VSS merrin_psw_inv
 XG9 off lx2_high s4n_b VDRV VSS merrin_psw_nand2
 XG10 s4n_b g4n VDRV VSS merrin_psw_inv wn=1u wp=2u
 XCW8 S2G VSS cparasitic c=5f
-XCW9 g2h VSS cparasitic c=10f
+XCW9 S2GH VSS cparasitic c=10f
 XCW10 g4n VSS cparasitic c=5f
 
 * S4 LATCH ON VOUT
@@ -165,7 +165,7 @@ XS1 VIN g13 LX1 VSS sg13_hv_nmos w=150u l=0.45u ng=30   $ 11 Ohm at lo, tt
 XS1H VIN g13h LX1 VSS sg13_hv_nmos w=180u l=0.45u ng=36
 XS1P LX1 g1p VIN VIN sg13_hv_pmos w=400u l=0.45u ng=80  $ carries S1 at VDRV 2.2 V and V_in 1.3 V
 XS2 LX1 S2G VSS VSS sg13_hv_nmos w=13u l=0.45u ng=2     $ 100 Ohm minimum for the zero-current signal
-XS2H LX1 g2h VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
+XS2H LX1 S2GH VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
 XS3H LX2 g13h VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS4 LX2 g4p VOUT VOUT sg13_hv_pmos w=220u l=0.45u ng=44 $ 34 Ohm at V_out 2.0 V, gate energy from VOUT

@@ -40,8 +40,10 @@ XMD2 blank rundl VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
-XMB1 pbias IB VSS VSS sg13_hv_nmos w=0.4u l=10u         ; 10 nA, runs always
-XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=0.4u l=15u
+XMB1 pbias IB VSS VSS sg13_hv_nmos w=2u l=10u           ; 50 nA, runs always
+* At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
+* start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
+XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=15u
 XCB pbias VDDA cap_cmim w=20u l=20u
 
 * CLAMP REFERENCE

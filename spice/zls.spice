@@ -13,7 +13,7 @@ XMB3 EN nb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMB4 EN nb VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 .ends
 
-.subckt merrin_zls VDDA VDDD VSS VOUT LX1 S2G ZCD_EN IB OUTA OUTB
+.subckt merrin_zls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IB OUTA OUTB
 
 * ENABLE AND S2 GATE SENSE
 XLS VDDA VDDD VSS ZCD_EN en enb merrin_zls_lvlup
@@ -22,8 +22,10 @@ XMS2 s2gb S2G VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
-XMB1 pbias IB VSS VSS sg13_hv_nmos w=0.4u l=10u         ; 10 nA, runs always
-XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=0.4u l=15u
+XMB1 pbias IB VSS VSS sg13_hv_nmos w=2u l=10u           ; 50 nA, runs always
+* At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
+* start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
+XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=15u
 * The tail gates stay biased between off phases because 10 nA cannot recharge them within the 450 ns lead.
 XCB pbias VDDA cap_cmim w=20u l=20u
 
@@ -38,16 +40,16 @@ XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=20u l=10u        ; 200 um2 for offset
 XMFB VSS gateb OUTB OUTB sg13_hv_pmos w=20u l=10u
 
 * OFFSET CURRENT
-XRO1 VOUT ro1 VSS rppd w=0.5u l=635u
-XRO2 ro1 ro2 VSS rppd w=0.5u l=635u
-XRO3 ro2 ro3 VSS rppd w=0.5u l=635u
-XRO4 ro3 ro4 VSS rppd w=0.5u l=635u
-XRO5 ro4 ro5 VSS rppd w=0.5u l=635u
-XRO6 ro5 ro6 VSS rppd w=0.5u l=635u
-XRO7 ro6 ro7 VSS rppd w=0.5u l=635u
-XRO8 ro7 ro8 VSS rppd w=0.5u l=635u
-XRO9 ro8 ro9 VSS rppd w=0.5u l=635u
-XRO10 ro9 ro10 VSS rppd w=0.5u l=635u
+XRO1 VOUT ro1 VSS rppd w=0.5u l=626u
+XRO2 ro1 ro2 VSS rppd w=0.5u l=626u
+XRO3 ro2 ro3 VSS rppd w=0.5u l=626u
+XRO4 ro3 ro4 VSS rppd w=0.5u l=626u
+XRO5 ro4 ro5 VSS rppd w=0.5u l=626u
+XRO6 ro5 ro6 VSS rppd w=0.5u l=626u
+XRO7 ro6 ro7 VSS rppd w=0.5u l=626u
+XRO8 ro7 ro8 VSS rppd w=0.5u l=626u
+XRO9 ro8 ro9 VSS rppd w=0.5u l=626u
+XRO10 ro9 ro10 VSS rppd w=0.5u l=626u
 XMO ro10 en rsteer VSS sg13_hv_nmos w=1u l=0.45u
 * The offset current is steered to the ground side while S2 is off, so OUTB sits above OUTA during the hold
 * and the comparator starts every off phase from the right side. R_off never stops conducting, which avoids its slow RC.
@@ -56,7 +58,8 @@ XMOB rsteer s2gb gateb VSS sg13_hv_nmos w=1u l=0.45u
 
 * S2 REPLICA AND HOLD, LX1 SIDE
 * S2's low-power half is w=13u l=0.45u. Sixteen w=0.5u l=0.45u devices in series make N = 416, so
-* T_d = N L / R_off is 28 ns for R_off = 3.3 MOhm. Resize the stack with S2.
+* T_d = N L / R_off is 28 ns for R_off = 3.25 MOhm, which centres the residual between V_out 1.0 and 3.0 V
+* against the comparator delay. Resize the stack with S2.
 XMR1 gatea S2G rep1 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMR2 rep1 S2G rep2 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMR3 rep2 S2G rep3 VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -73,6 +76,7 @@ XMR13 rep12 S2G rep13 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMR14 rep13 S2G rep14 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMR15 rep14 S2G rep15 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMR16 rep15 S2G LX1 VSS sg13_hv_nmos w=0.5u l=0.45u
+XMRH gatea S2GH LX1 VSS sg13_hv_nmos w=0.3u l=0.7u        ; S2H over 830, T_d 65 ns for the slower trip at 8 Ohm
 XMH gatea s2gb VSS VSS sg13_hv_nmos w=0.6u l=4u          ; about 10 kOhm, sets the hold offset
 
 * MATCHING DUMMIES, GROUND SIDE
@@ -92,6 +96,7 @@ XMRD13 repd12 S2G repd13 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMRD14 repd13 S2G repd14 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMRD15 repd14 S2G repd15 VSS sg13_hv_nmos w=0.5u l=0.45u
 XMRD16 repd15 S2G VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMRHD gateb S2GH VSS VSS sg13_hv_nmos w=0.3u l=0.7u
 XMHD gateb s2gb VSS VSS sg13_hv_nmos w=0.6u l=4u
 
 * WIRE LOADS

@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was worked through on a concrete case, and the plan was changed as the table says. No limit of the specification was eased. The last column names the run that covers the finding, and the section after the table records what each of those runs gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Lo point, V_out 3.0 V, tt. With 75 nA each, the level-shifter followers slew at 0.75 mV/ns while LX1 ramps at 1.36 mV/ns in a 73 ns off phase, and the dead-time dip of LX1 to -0.6 V takes about 700 ns to recover. The trip lands 45 ns to 0.9 us late (residual -60% of peak or worse).
+     - fatal
+     - The followers run at 1.5 uA each, only while zcd_en is high. The LX1 follower's gate is held at the Kelvin ground, through a switch matched by a dummy in the ground branch, until S2's gate is high. The follower's lag is counted in the loop delay.
+     - zcd_residual, and ``make dr1`` (level shifter and comparator driven by an LX1 ramp at V_out 1.0 and 3.0 V).
+   * - DR-2
+     - ff_hot, where I_pk is 0.90 mA and S2 could fall to 50 Ohm. The residual budget then sums to +15.4% to +17.9% against +15%.
+     - serious
+     - S2's low-power half stays at 100 Ohm or more at every corner. The loop delay is held to 10 ns with 1.5 ns of spread, the offset path to 0.7 mV sigma (taken at 2.6 sigma), and the design centre moves to +1%. The budget sums to 7.8% against a half-window of 12.5%.
+     - zcd_residual at every corner with ten mismatch samples.
+   * - DR-3
+     - A comparator whose bias is cut leaves its output high, so the next ton_done or zc has no rising edge. A missed zc lets the reverse current reach 17.5 mA and loses about 490 nJ. A stale-high zc at the drivers keeps both body diodes on for about 10 ns.
+     - serious
+     - ton_done is held low while ton_en is low. zc is held low while zcd_en is low and until S2's gate is high. A rising clk ends any phase still running and starts no on phase in that period.
+     - ``make dr3`` (a converter whose zero-current comparator never trips). The sequencer's self-checking bench is not built yet.
+   * - DR-4
+     - With R_off's lower end at an NMOS diode, the trip current falls by V_GS T_d/L (6.4% of peak, 1.6% of spread). A standing I_off = VOUT/R_off takes 10% of the lo point's input.
+     - serious
+     - R_off (rppd) has its lower end held at VSS by a common-gate input, and I_off flows only while zcd_en is high.
+     - zcd_residual, and eff_lo, whose energy is measured at the storage capacitor.
+   * - DR-5
+     - Lo point. Both body diodes at 1 mA cost 1.27% of P_avail per nanosecond, and a fixed non-overlap long enough for LX2's 3 to 4 ns swing costs 3% to 6%.
+     - serious
+     - Adaptive dead time. S2 turns on when LX1 falls below VSS, and S4 when LX2 rises past VOUT.
+     - eff_lo and eff_hi at every corner. The converter benches print the body-diode time of each cycle (diode_ns).
+   * - DR-6
+     - After the off phase LX1 and LX2 ring at 12 MHz with a Q of about 800 for 21 us, about 3,000 time points a cycle.
+     - serious
+     - Damping switch S5 across the inductor from the end of the off phase until the next on phase. A five-cycle run was timed before the CPU table was trusted.
+     - The CPU time of each bench, recorded in the README.
+   * - DR-7
+     - VDRV up, or VOUT charged, while VDDD is 0. The level-up shifters start in a random state, two switches conduct together, and 17 to 37 mA drain the 10 uF in milliseconds.
+     - serious
+     - A VDDD-present detector holds every switch off, the level-up shifters default to off, and S4's gate is pulled to VOUT while VDRV is low.
+     - ``make dr7`` (VOUT preset to 3.0 V, VDDD ramped last and then first).
+   * - DR-8
+     - ss at 105 C and 2.2 V. The loop resistance raises R_in by 0.067% per Ohm, S1's NMOS is nearly off, and the drift budget sums to 8.3% to 8.5% against 8%.
+     - serious
+     - S1's PMOS is sized so that S1 and S3 move by at most 10 Ohm over supply and temperature. The on-time comparator runs at four times its bias while ton_en is high.
+     - rin_drift at every temperature and supply.
+   * - DR-9
+     - ss_cold gives ton = 532 ns and f = 75 kHz at code 36, so I_pk = 1.09 mA, and with the switch resistance doubled at 2.2 V the lo point came to 55% to 56%.
+     - serious
+     - Switches are sized for the worse of tt and ss_cold, about 1.5 times the typical optimum width.
+     - eff_lo and eff_hi at every corner.
+
+Results of the review runs
+--------------------------
+
