@@ -7,13 +7,13 @@ Merrin input resistance at the 0.74 mW point, 20 cycles at the run's condition a
 .control
 save v(vin) i(vmeas_in) v(xdut.clk)
 set filetype=binary
-tran 0.5n 24u
+tran 0.5n 22.5u
 write rin_own.raw
 
 * REFERENCE CONDITION
 alterparam vdd=3.3
 option temp=27
 reset
-tran 0.5n 24u
+tran 0.5n 22.5u
 write rin_ref.raw
 .endc

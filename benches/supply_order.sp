@@ -30,15 +30,20 @@ Rzero zero 0 1k
 
 Xdut vin lx1 lx2 vout vdda vdrv vddd 0 zero hp zero zero f2 zero zero f5 zero zero zero merrin
 
-.ic v(vstore)={vout} v(vin)=0
+* The oscillator latch is set unbalanced, because the simulator would otherwise keep it balanced with the ramp still.
+.ic v(vstore)={vout} v(vin)=0 v(xdut.xosc.down)={vddd} v(xdut.xosc.up)=0 v(xdut.xosc.ramp)=0.3
+* Both runs start from the .ic values with every other node at 0 V. The operating point with all rails
+* at 0 V does not converge, and a cold start is what this testbench models anyway.
 .control
 save v(vout) i(vcap) i(vl) v(vddd) v(vdda)
-tran 2n 100u
+tran 2n 100u uic
 meas tran charge_in_last integ i(vcap) from=0 to=100u
 meas tran il_peak_last max i(vl) from=0 to=100u
+meas tran il_low_last min i(vl) from=0 to=100u
 alterparam logic_last=0
 reset
-tran 2n 100u
+tran 2n 100u uic
 meas tran charge_in_first integ i(vcap) from=0 to=100u
 meas tran il_peak_first max i(vl) from=0 to=100u
+meas tran il_low_first min i(vl) from=0 to=100u
 .endc

@@ -206,7 +206,7 @@ def _measure(args, waves):
             edges = clock_edges(one, "v(xdut.clk)")
             if len(edges) < 6:
                 raise MeasureError(f"only {len(edges)} clock edges in a drift run")
-            values.append(input_resistance(one, edges[2], edges[-1]))
+            values.append(input_resistance(one, edges[1], edges[-1]))
         return [f"rin_own_ohm = {values[0]:.6g}", f"rin_ref_ohm = {values[1]:.6g}", f"drift_pct = {100 * (values[0] / values[1] - 1):.6g}"]
     one = waves[0]
     figures, (start, stop) = efficiency(one, args.vin, args.rs, args.reservoir)
