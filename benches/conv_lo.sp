@@ -4,7 +4,8 @@ Merrin converter at the 10 uW point, 100 cycles
 .param vin=0.5 rs=25.25k vout=2.0 hp=0 code=36
 .include rig.spice
 
-* Idle stretches take steps of up to 20 ns.
+* Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
+.option chgtol=1e-16
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
 tran 1n 1.45m 0 20n

@@ -4,7 +4,8 @@ Merrin zero-current residual at the 10 uW point, three cycles
 .param vin=0.5 rs=25.25k vout=3.0 hp=0 code=36
 .include rig.spice
 
-* Idle stretches take steps of up to 20 ns.
+* Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
+.option chgtol=1e-16
 .control
 save i(vl) v(xdut.s2g)
 tran 1n 42u 0 20n

@@ -61,3 +61,15 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
 Results of the review runs
 --------------------------
 
+The three runs outside CI were made at tt on the schematics with ``signoff sim``. Their decks are ``benches/blk_zcd.sp``, ``benches/no_trip.sp`` and ``benches/supply_order.sp``.
+
+DR-1, ``make dr1``
+   The level shifter and comparator, with S2's low-power half as a kit device and kit switches driven from the testbench for S1, S3 and S4, see a real inductor ramp (peak 0.963 mA from 0.5 V over 440 ns). The residual at S2's turn-off is -5.6% of peak at V_out 1.0 V and +6.6% at V_out 3.0 V. The comparator delay is 26 ns and 21 ns, and S2 opens 0.6 ns after zc. Both are inside the window of -10% to +15%. The whole converter's figure over corners and mismatch is the row zcd_residual.
+
+DR-3, ``make dr3``
+   With zc held low, the sequencer's clock edge ends the off phase and starts no on phase in that period, as intended. The finding's failure is not removed, though. S2 and S4 stay on for the rest of the period (10.5 us at the lo point), the inductor current reverses to -6.6 mA, and 257 nJ are lost from the storage capacitor over two periods. A missed trip therefore costs far more than one period's energy. This stays open until an off phase gets a bound of its own (for example a maximum off time).
+
+DR-7, ``make dr7``
+   With VOUT preset to 3.0 V and EN low, the switches stay off whether VDDD comes 50 us after the analog rails or 50 us before them. The inductor current stays below 1 uA and the storage capacitor loses 20 pC and 9.5 pC. The run starts every node from 0 V (``uic``), because the operating point with every rail at 0 V did not converge. The -9.1 uA seen in the first 4 ns of both runs comes from that start, not from the supply order. EN high during the ramp was not run.
+
+DR-2, DR-4, DR-5, DR-8 and DR-9 are covered by rows of the sign-off run. DR-6 is covered by the CPU times in the README.
