@@ -1,4 +1,4 @@
-Merrin bgr block bench
+Merrin reference start-up from a 10 us supply ramp
 
 .param vdd=3.3 vddd=1.2
 .include ../spice/bgr.spice

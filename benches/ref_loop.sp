@@ -1,4 +1,4 @@
-Merrin bgr loop gain bench
+Merrin reference loop gain and phase margin
 
 .param vdd=3.3 vddd=1.2
 .include ../spice/bgr.spice
