@@ -4,12 +4,12 @@ Merrin converter at the 0.74 mW point, 100 cycles
 .param vin=1.3 rs=2273 vout=2.5 hp=1 code=400
 .include rig.spice
 
-* Steps of up to 2 ns converge with a charge tolerance of 1e-15.
-.option chgtol=1e-15
+* The hi point's fast edges stop the default solver with "timestep too small", and KLU with 0.5 ns steps does not.
+.option klu
 
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
-tran 0.5n 108u 0 2n
+tran 0.5n 108u 0 0.5n
 set filetype=binary
 write conv_hi.raw
 .endc
