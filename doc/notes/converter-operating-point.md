@@ -1,7 +1,8 @@
 # Operating point and time steps of the whole converter
 
-The first whole-converter runs failed in three ways, each fixed in the benches or the simulator options, never in the circuits' function.
+The first whole-converter runs failed in four ways. Each was fixed in the testbenches or the simulator options, never in the function of a circuit.
 
-- The operating point did not converge. The sixteen-device replica stack of the level shifter leaves nodes that only off transistors touch. A 100 GOhm shunt on every node (option rshunt) lets the operating point converge. It adds at most a few nA to the supplies.
-- With the operating point found, the oscillator could sit still, its direction latch balanced and its ramp at rest, a point that noise would leave at once. The benches set the latch to discharging and the ramp to 0.3 V for the operating point.
-- Steps of more than 1 ns in idle stretches ended runs with "timestep too small" at the first switching edge. A charge tolerance of 1e-16 and 100 iterations a time point made 20 ns steps converge at the lo point, which nearly halved the run time of a lo-point cycle.
+- The operating point did not converge. The sixteen-device replica stack of the level shifter leaves nodes that only off transistors touch. A 100 GOhm shunt on every node (option rshunt) lets the operating point converge at tt and ss_cold. It adds at most a few nA to the supplies. At ff_hot the lo point still failed, and a minimum conductance of 1e-11 S (option gmin, ten times the default) was needed as well.
+- With the operating point found, the oscillator could sit still, its direction latch balanced and its ramp at rest, a point that noise would leave at once. The testbenches set the latch to discharging and the ramp to 0.3 V for the operating point.
+- Steps of more than 1 ns in idle stretches ended lo-point runs with "timestep too small" at the first switching edge. A charge tolerance of 1e-16 and 100 iterations a time point made 20 ns steps converge, which nearly halved the run time of a lo-point cycle.
+- The same settings did not hold at the hi point, where runs stopped at an edge after 2 to 8 us whatever the step limit. The KLU solver with steps of at most 0.5 ns ran the hi point through at -40 C and 2.2 V, where the default solver had stopped.
