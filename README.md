@@ -28,7 +28,7 @@ All figures below are from the schematics (no block is drawn yet). A figure name
 | function_corners | 100 cycles | 100 | tt | sim, conv_lo at tt |
 | ctrl_power | at most 4.2 uW | 6.49 uW | tt | sim, conv_lo at tt |
 | rin_drift | -8% to +8% | -0.98% | tt, -40 C, 2.2 V | single run of the rin deck at that condition (R_in 2161 Ohm against 2182 Ohm at 27 C and 3.3 V) |
-| zcd_residual | -10% to +15% | -6.7% to +15.3% | tt, ss_cold, ff_hot at V_out 1.0 and 3.0 V, no mismatch | sim, zcd with R_off at 3.1 MOhm, the step before the final 3.25 MOhm, which moves the trip 1.5 ns later (worst: ff_hot, 3.0 V) |
+| zcd_residual | -10% to +15% | -9.7% to +17.8% | every corner, V_out 1.0 and 3.0 V, ten mismatch samples each (56 of 60 runs gave figures) | sim, zcd row at all its points; worst +17.8% at ff_hot and 3.0 V, +16.8% at ss_cold and 3.0 V, +14.0% at tt and 3.0 V |
 | ref_startup | at most 200 us | 53.7 us | tt | sim, ref_start |
 | ref_stability | at least 55 deg | 73.1 deg | tt | sim, ref_loop |
 | eff_1u (stretch) | at least 40% | not yet run to the end | tt | |
