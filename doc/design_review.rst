@@ -74,7 +74,7 @@ DR-7, ``make dr7``
 
 DR-2, DR-4, DR-5, DR-8 and DR-9 are covered by rows of the sign-off run, and DR-6 by the CPU times in the README. What those rows gave so far (schematics, ``signoff sim``):
 
-- DR-2. With ten mismatch samples at every corner, the residual runs from -9.7% to +17.8%. It passes +15% at V_out 3.0 V at ss_cold (+16.8%) and ff_hot (+17.8%), so the finding is not closed. The mismatch spread (5.5 points sigma at tt and 3.0 V) is far above the budget's 0.7 mV of offset, because the comparator's pair and load are smaller than the planned 200 um^2.
-- DR-5. The body-diode time is 1.4 to 1.5 ns a period at the lo point at tt, and 5 to 8 ns at the hi point, where the early and late edges of the high-power halves are not yet tuned.
+- DR-2. With ten mismatch samples at every corner, the residual runs from -9.7% to +17.8%. It passes +15% at V_out 3.0 V at ss_cold (+16.8%) and ff_hot (+17.8%), so the finding is not closed. The mismatch spread (5.5 points sigma at tt and 3.0 V) is far above the budget's 0.7 mV of offset. The comparator's input pair (50 and 40 um^2) and load mirror (5 and 4 um^2) are much smaller than the planned 200 um^2, which is the likely cause.
+- DR-5. The body-diode time is 1.4 to 1.5 ns a period at the lo point at tt, and 5 to 8 ns at the hi point, whose cause was not investigated.
 - DR-8. At tt, -40 C and 2.2 V, R_in moves by -1.0% against 27 C and 3.3 V. The slow corner's runs at 105 C and 2.2 V were not finished when this was written.
 - DR-9. At tt the lo point reaches 70.8% and the hi point 86.7%. The ss_cold runs of both stop with "timestep too small" in the reference's PNP at -40 C, so the slow corner has no figure yet.
