@@ -16,21 +16,21 @@ This is the first cut at transistor level. Every block works and the whole conve
 
 ## Results
 
-All figures below are from the schematics (no block is drawn yet). A figure names the run that made it: `ci` is the sign-off run of `.ci/run` on this commit's benches, `sim` a single `signoff sim` run at the corner given.
+All figures below are from the schematics (no block is drawn yet). A figure names the run that made it: `sim` is `signoff sim` on the bench at the points given, and the sign-off run of `.ci/run` is named where it gave the figure. Unless a row says otherwise, both ran the benches, circuits and settings of this commit.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| eff_hi | at least 70% | 86.7% | tt | sim, conv_hi at tt (100 cycles, window of 71 periods) |
-| eff_hi | at least 70% | no figure | ss_cold | ci, the run stops at 22.9 us with "timestep too small" in the reference's PNP at -40 C |
-| function_typ | 2045 to 2500 Ohm | 2143 Ohm | tt | sim, conv_hi at tt |
-| eff_lo | at least 55% | 70.8% | tt | sim, conv_lo at tt (window of 118 periods) |
-| eff_lo, function_corners | at least 55%, 100 cycles | no figure | ss_cold | ci, the run stops at 305 us with "timestep too small" in the reference's PNP at -40 C |
-| function_corners | 100 cycles | 100 | tt | sim, conv_lo at tt |
-| ctrl_power | at most 4.2 uW | 6.49 uW | tt | sim, conv_lo at tt |
-| rin_drift | -8% to +8% | -0.98% | tt, -40 C, 2.2 V | single run of the rin deck at that condition (R_in 2161 Ohm against 2182 Ohm at 27 C and 3.3 V) |
+| eff_hi | at least 70% | 86.7% | tt | the sign-off deck of conv_hi at tt, run by ngspice alone (100 cycles, window of 71 periods) |
+| eff_hi | at least 70% | no figure | ss_cold | sign-off run of .ci/run, stopped before its end; the run stops at 22.9 us with "timestep too small" in the reference's PNP at -40 C |
+| function_typ | 2045 to 2500 Ohm | 2143 Ohm | tt | the same conv_hi run |
+| eff_lo | at least 55% | 70.8% | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set (window of 118 periods) |
+| eff_lo, function_corners | at least 55%, 100 cycles | no figure | ss_cold | sign-off run of .ci/run, stopped before its end; the run stops at 305 us with "timestep too small" in the reference's PNP at -40 C |
+| function_corners | 100 cycles | 100 | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set |
+| ctrl_power | at most 4.2 uW | 6.49 uW | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set |
+| rin_drift | -8% to +8% | -4.3% to +6.2% | 16 of the 27 points (tt, ss_cold, ff_hot by temperature and supply) | sim, rin row; four ff_hot points (-40 C at every supply, 27 C at 3.6 V) stop with "timestep too small", seven had not finished when this was written |
 | zcd_residual | -10% to +15% | -9.7% to +17.8% | every corner, V_out 1.0 and 3.0 V, ten mismatch samples each (56 of 60 runs gave figures) | sim, zcd row at all its points; worst +17.8% at ff_hot and 3.0 V, +16.8% at ss_cold and 3.0 V, +14.0% at tt and 3.0 V |
-| ref_startup | at most 200 us | 53.7 us | tt | sim, ref_start |
-| ref_stability | at least 55 deg | 73.1 deg | tt | sim, ref_loop |
+| ref_startup | at most 200 us | 103.7 us | worst of tt, ss_cold, ff_hot (71.8 to 103.7 us) | sim, ref_start at every corner |
+| ref_stability | at least 55 deg | 62.2 deg | worst of tt, ss_cold, ff_hot (62.2 to 81.1 deg) | sim, ref_loop at every corner |
 | eff_1u (stretch) | at least 40% | not yet run to the end | tt | |
 | model_agreement, model_charge | | not built | | |
 | seq_bench, seq_reset, seq_routed, seq_slack | | not built | | |
