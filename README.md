@@ -97,7 +97,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 A five-cycle run of the whole converter at tt was timed before the benches were written: 7 us of the hi point took 57 s, and 40 us of the lo point (3.5 periods) took 96 s with 1 ns steps and 55 s with 20 ns steps in idle stretches. The plan's CPU table had budgeted 3 min for conv_hi and 8 min for conv_lo, so the measured times are four to five times the budget. Each hi-point period needs about 3,000 time points, most of them at the four switching edges of the period.
 
-A whole `.ci/run` on 8 cores takes about 90 minutes (estimated from the runs above and from the sign-off run of this commit, which had not finished when this was written), against an aim of 60 minutes. The hi-point decks and the drift runs dominate.
+No whole `.ci/run` has finished yet. Partial runs on 8 cores, stopped before their end, put it at 90 to 110 minutes, against an aim of 60 minutes. With eight simulations at once each one runs at about half the speed it has alone. The hi-point decks, the 27 drift runs and the 60 residual runs dominate.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
