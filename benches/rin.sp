@@ -16,8 +16,9 @@ write rin_own.raw
 * REFERENCE CONDITION
 alterparam vdd=3.3
 reset
-* The temperature takes effect only when set after the reset.
+* The temperature takes effect only when set after the reset, and the reset also clears the saved vectors.
 option temp=27
+save v(vin) i(vmeas_in) v(xdut.clk)
 tran 0.5n 22.5u 0 0.5n
 write rin_ref.raw
 .endc
