@@ -89,7 +89,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 | conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 13.5 min (tt, alone on a loaded machine) |
 | conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | about 20 min (tt) |
 | conv_1u | benches/conv_1u.sp | eff_pct and the rest as conv_lo | eff_1u (stretch) | over 29 min, not yet seen to finish; its time-out is 45 min, so the stretch row may stay without a figure |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 7 min for both runs (tt, -40 C, 2.2 V) |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 4.5 min for both runs (tt, 27 C, 3.3 V, three simulations at once) |
 | zcd | benches/zcd.sp | residual_pct once per period, three periods | zcd_residual | about 1 min |
 | ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, ivdda_na | ref_startup | 1 s |
 | ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db | ref_stability | under 1 s |

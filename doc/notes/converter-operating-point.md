@@ -6,3 +6,5 @@ The first whole-converter runs failed in four ways. Each was fixed in the testbe
 - With the operating point found, the oscillator could sit still, its direction latch balanced and its ramp at rest, a point that noise would leave at once. The testbenches set the latch to discharging and the ramp to 0.3 V for the operating point.
 - Steps of more than 1 ns in idle stretches ended lo-point runs with "timestep too small" at the first switching edge. A charge tolerance of 1e-16 and 100 iterations a time point made 20 ns steps converge, which nearly halved the run time of a lo-point cycle.
 - The same settings did not hold at the hi point, where runs stopped at an edge after 2 to 8 us whatever the step limit. The KLU solver with steps of at most 0.5 ns ran the hi point through at -40 C and 2.2 V, where the default solver had stopped.
+
+A fifth fault was in the drift testbench itself. Its reset between the two runs also cleared the list of saved vectors, so the reference run wrote every node of the circuit, 1.6 GB a point, which would have filled the disk over the 27 points. The list is now given again after the reset, and each raw file is 2 MB.
