@@ -21,6 +21,7 @@ All figures below are from the schematics (no block is drawn yet). A figure name
 | row | limit | figure | where | run |
 |---|---|---|---|---|
 | eff_hi | at least 70% | 86.7% | tt | the sign-off deck of conv_hi at tt, run by ngspice alone (100 cycles, window of 71 periods) |
+| eff_hi | at least 70% | 83.4% | ff_hot | sim, conv_hi at ff_hot (window of 125 periods; R_in there is 2587 Ohm, which the passives move by design) |
 | eff_hi | at least 70% | no figure | ss_cold | sign-off run of .ci/run, stopped before its end; the run stops at 22.9 us with "timestep too small" in the reference's PNP at -40 C |
 | function_typ | 2045 to 2500 Ohm | 2143 Ohm | tt | the same conv_hi run |
 | eff_lo | at least 55% | 70.8% | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set (window of 118 periods) |
