@@ -1,7 +1,7 @@
 Merrin converter at the 0.74 mW point, 100 cycles
 .include ../spice/merrin.spice
 .param vdd=3.3 vddd=1.2
-.param vin=1.3 rs=2273 vout=2.5 hp=1 code=400
+.param vin=1.3 vsrc={2*vin} rs=2273 vout=2.5 hp=1 code=400
 .include rig.spice
 
 * The hi point's fast edges stop the default solver with "timestep too small", and KLU with 0.5 ns steps does not.

@@ -1,7 +1,7 @@
 Merrin converter at the 10 uW point, 100 cycles
 .include ../spice/merrin.spice
 .param vdd=3.3 vddd=1.2
-.param vin=0.5 rs=25.25k vout=2.0 hp=0 code=36
+.param vin=0.5 vsrc={2*vin} rs=25.25k vout=2.0 hp=0 code=36
 .include rig.spice
 
 * Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.

@@ -4,7 +4,8 @@ Vdrv vdrv 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * RECTIFIER
-Vrect rect 0 {2*vin}
+* A Thevenin source at vsrc, twice V_in for the efficiency benches and V_in itself, stiff, for the drift bench
+Vrect rect 0 {vsrc}
 Rsource rect vinr {rs}
 Creservoir vinr 0 10n
 Vmeas_in vinr vin 0

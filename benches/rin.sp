@@ -1,16 +1,16 @@
-Merrin input resistance at the 0.74 mW point, 20 cycles at the run's condition and at 27 C and 3.3 V
+Merrin input resistance at the 0.74 mW point from a stiff source, at the run's condition and at 27 C and 3.3 V
 .include ../spice/merrin.spice
 .param vdd=3.3 vddd=1.2
-.param vin=1.3 rs=2273 vout=2.5 hp=1 code=400
+.param vin=1.3 vsrc=1.3 rs=1 vout=2.5 hp=1 code=400
 .include rig.spice
 
 * The hi point's fast edges stop the default solver with "timestep too small", and KLU with 0.5 ns steps does not.
 .option klu
 
 .control
-save v(vin) i(vmeas_in) v(xdut.clk)
+save v(vin) i(vmeas_in) v(vinr) v(vout) v(xdut.clk)
 set filetype=binary
-tran 0.5n 22.5u 0 0.5n
+tran 0.5n 8.3u 0 0.5n
 write rin_own.raw
 
 * REFERENCE CONDITION
@@ -18,7 +18,7 @@ alterparam vdd=3.3
 reset
 * The temperature takes effect only when set after the reset, and the reset also clears the saved vectors.
 option temp=27
-save v(vin) i(vmeas_in) v(xdut.clk)
-tran 0.5n 22.5u 0 0.5n
+save v(vin) i(vmeas_in) v(vinr) v(vout) v(xdut.clk)
+tran 0.5n 8.3u 0 0.5n
 write rin_ref.raw
 .endc

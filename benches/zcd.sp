@@ -1,14 +1,14 @@
-Merrin zero-current residual at the 10 uW point, three cycles
+Merrin zero-current residual at the 10 uW point, two cycles
 .include ../spice/merrin.spice
 .param vdd=3.3 vddd=1.2
-.param vin=0.5 rs=25.25k vout=3.0 hp=0 code=36
+.param vin=0.5 vsrc={2*vin} rs=25.25k vout=3.0 hp=0 code=36
 .include rig.spice
 
 * Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
 .option chgtol=1e-16
 .control
-save i(vl) v(xdut.s2g)
-tran 1n 42u 0 20n
+save i(vl) v(xdut.s2g) v(vinr) v(vout)
+tran 1n 24u 0 20n
 set filetype=binary
 write zcd.raw
 .endc

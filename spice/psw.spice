@@ -129,7 +129,7 @@ XCW12 g4p VSS cparasitic c=10f
 XCW13 g4ph VSS cparasitic c=10f
 
 * ON PHASE LOGIC
-XG11 pon s5p s13_b VDRV VSS merrin_psw_nand2
+XG11 pon g5p s13_b VDRV VSS merrin_psw_nand2         $ waits for S5P's own gate, which lags s5p
 XG12 s13_b s13 VDRV VSS merrin_psw_inv wn=1u wp=2u
 XG13 s13 s13_bb VDRV VSS merrin_psw_inv wn=3u wp=6u
 XG14 s13_bb g13 VDRV VSS merrin_psw_inv wn=10u wp=20u $ 0.7 pF of S1 and S3, taper of about 3
@@ -144,8 +144,9 @@ XCW16 g1p VSS cparasitic c=15f
 
 * S5 DELAY
 * S5 closes about 30 ns after both phases end. The ramp on delay is set by
-* a mirrored 100 nA into 12 fF, and s5n pulls e_node down once the NOR
-* trips, which keeps its crowbar current short.
+* a mirrored 100 nA into 12 fF. e_node is left dynamic during idle, so XMDE
+* discharges it against nothing and its edge stays short. A feedback pull-down
+* from s5n was tried here and made s5n hunt around XS5N's threshold.
 XG20 pon poff idle VDRV VSS merrin_psw_nor2
 XG21 idle idle_b VDRV VSS merrin_psw_inv
 XMDR delay idle_b VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -154,10 +155,22 @@ XMDS delay idle_b delay_src VDRV sg13_hv_pmos w=1u l=0.45u
 XMDE e_node delay VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMPE e_node idle VDRV VDRV sg13_hv_pmos w=1u l=0.45u
 XCD delay VSS cap_cmim w=2.5u l=2.5u                 $ swamps the Miller charge of XMDE
-XMEF1 e_node s5n e_mid VSS sg13_hv_nmos w=1u l=0.45u
-XMEF2 e_mid idle VSS VSS sg13_hv_nmos w=1u l=0.45u
 XG22 e_node nok s5n VDRV VSS merrin_psw_nor2
 XG23 s5n s5p VDRV VSS merrin_psw_inv wn=1u wp=2u
+
+* S5P RAIL
+* LX2 sits at V_out through the off phase, and V_out can exceed VDRV by 0.8 V. S5P's well and gate-off
+* level therefore follow the higher of VDRV and VOUT, or its junction and channel drain the storage capacitor.
+XMX1 vmax VOUT VDRV vmax sg13_hv_pmos w=2u l=0.45u
+XMX2 vmax VDRV VOUT vmax sg13_hv_pmos w=2u l=0.45u
+XCX vmax VSS cap_cmim w=20u l=20u                   $ 0.8 pF, S5P's gate charge moves it by 2%
+XMGL g5l s5n VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMGR g5r s5p VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMGPL g5l g5r vmax vmax sg13_hv_pmos w=0.4u l=1u
+XMGPR g5r g5l vmax vmax sg13_hv_pmos w=0.4u l=1u
+XG24 g5l g5lb vmax VSS merrin_psw_inv
+XG25 g5lb g5p vmax VSS merrin_psw_inv wn=1u wp=2u
+XCW17 g5p VSS cparasitic c=3f
 
 * POWER SWITCHES
 * Widths are about 1.5 times the tt optimum of conduction plus gate energy.
@@ -170,7 +183,7 @@ XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
 XS3H LX2 g13h VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS4 LX2 g4p VOUT VOUT sg13_hv_pmos w=220u l=0.45u ng=44 $ 34 Ohm at V_out 2.0 V, gate energy from VOUT
 XS4H LX2 g4ph VOUT VOUT sg13_hv_pmos w=300u l=0.45u ng=60
-XS4N VOUT g4n LX2 VSS sg13_hv_nmos w=10u l=0.45u ng=2   $ only useful near V_out 0.5 V
+XS4N VOUT g4n LX2 VSS sg13_hv_nmos w=40u l=0.45u ng=8   $ 40 Ohm, carries the off phase alone below 1 V where S4 stays off
 XS5N LX1 s5n LX2 VSS sg13_hv_nmos w=5u l=0.45u         $ damping only
-XS5P LX1 s5p LX2 VDRV sg13_hv_pmos w=10u l=0.45u       $ well on VDRV, which must stay above V_out
+XS5P LX1 g5p LX2 vmax sg13_hv_pmos w=10u l=0.45u
 .ends

@@ -201,16 +201,16 @@ def test_command_prints_drift_with_its_sign(tmp_path, monkeypatch, capsys):
         waves = converter_waves(cycles=12, input_ohm=ohm)
         write_raw(tmp_path / name, {key: np.broadcast_to(value, waves["time"].shape) for key, value in waves.items()})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert converter.main(["drift", "own.raw", "ref.raw", "--vin", "1.3", "--rs", "2273"]) == 0
+    assert converter.main(["drift", "own.raw", "ref.raw", "--vin", "1.3", "--rs", "2273", "--vout", "2.5"]) == 0
     printed = capsys.readouterr().out
     assert "drift_pct = 20" in printed
-    assert converter.main(["drift", "ref.raw", "own.raw", "--vin", "1.3", "--rs", "2273"]) == 0
+    assert converter.main(["drift", "ref.raw", "own.raw", "--vin", "1.3", "--rs", "2273", "--vout", "2.5"]) == 0
     assert "drift_pct = -16.6667" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert converter.main(["efficiency", "none.raw", "--vin", "1.3", "--rs", "2273"]) == 1
+    assert converter.main(["efficiency", "none.raw", "--vin", "1.3", "--rs", "2273", "--vout", "2.5"]) == 1
     assert "no such raw file" in capsys.readouterr().err
 
 
@@ -219,6 +219,49 @@ def test_command_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert converter.main(["residual", "bad.raw"]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+def test_presets_that_held_pass():
+    converter.check_presets(converter_waves(cycles=2), 1.3, 2.5)
+
+
+@pytest.mark.parametrize("name, value", [("v(vout)", 0.0), ("v(vout)", 2.6), ("v(vinr)", 1.2), ("v(vinr)", 0.0)])
+def test_a_dropped_preset_fails(name, value):
+    waves = converter_waves(cycles=2)
+    waves[name] = waves[name].copy()
+    waves[name][0] = value
+    with pytest.raises(converter.MeasureError, match="not at its preset"):
+        converter.check_presets(waves, 1.3, 2.5)
+
+
+def test_a_preset_that_moves_later_still_passes():
+    waves = converter_waves(cycles=2)
+    waves["v(vout)"] = waves["v(vout)"] + np.linspace(0, 0.5, len(waves["time"]))
+    converter.check_presets(waves, 1.3, 2.5)
+
+
+def test_command_checks_the_preset_of_each_raw_file(tmp_path, monkeypatch, capsys):
+    for name, start in (("own.raw", 2.5), ("ref.raw", 0.0)):
+        waves = converter_waves(cycles=12)
+        waves["v(vout)"] = waves["v(vout)"].copy()
+        waves["v(vout)"][0] = start
+        write_raw(tmp_path / name, {key: np.broadcast_to(value, waves["time"].shape) for key, value in waves.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["drift", "own.raw", "ref.raw", "--vin", "1.3", "--rs", "2273", "--vout", "2.5"]) == 1
+    assert "not at its preset" in capsys.readouterr().err
+
+
+def test_command_takes_the_preset_from_the_corner_parameter(tmp_path, monkeypatch, capsys):
+    waves = triangle_waves(turn_off=99e-9)
+    waves["v(vinr)"] = np.full_like(waves["time"], 0.5)
+    waves["v(vout)"] = np.full_like(waves["time"], 3.0)
+    write_raw(tmp_path / "zcd.raw", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VOUT", "1.0")
+    assert converter.main(["residual", "zcd.raw", "--vin", "0.5"]) == 1
+    monkeypatch.setenv("SIGNOFF_VOUT", "3.0")
+    assert converter.main(["residual", "zcd.raw", "--vin", "0.5"]) == 0
+    assert "residual_pct = 10" in capsys.readouterr().out
 
 
 def test_suffixes_of_resistance():

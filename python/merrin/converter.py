@@ -57,6 +57,19 @@ def clock_edges(waves, name):
     return crossings(time, clock, clock.min() + swing / 2)
 
 
+# PRESETS
+# A failed operating point falls back to a transient one that drops the .ic presets, and the run then goes on
+# from the wrong storage voltage without an error, so every converter run is checked at its first point.
+
+def check_presets(waves, vin, vout, tolerance=0.01):
+    for name, expected in (("v(vinr)", vin), ("v(vout)", vout)):
+        if expected is None:
+            continue
+        start = float(vector(waves, name)[0])
+        if abs(start - expected) > tolerance * abs(expected):
+            raise MeasureError(f"{name} starts at {start:.4g} V, not at its preset {expected:.4g} V, so the operating point failed")
+
+
 # EFFICIENCY WINDOW
 
 def settled_window(edges, reservoir_energy, available_power, tolerance):
@@ -179,6 +192,7 @@ def main(argv=None):
     parser.add_argument("raw", nargs="+", help="raw files, relative to $SIGNOFF_DIR where it is set")
     parser.add_argument("--vin", type=float, help="half the Thevenin voltage of the rectifier")
     parser.add_argument("--rs", type=_number, help="the rectifier's source resistance")
+    parser.add_argument("--vout", type=float, help="the storage capacitor's preset voltage, checked at the first point")
     parser.add_argument("--reservoir", type=_number, default=10e-9)
     parser.add_argument("--cycles", type=int, default=100, help="periods counted for the cycle figure")
     args = parser.parse_args(argv)
@@ -194,19 +208,25 @@ def main(argv=None):
 
 
 def _measure(args, waves):
+    vout = args.vout if args.vout is not None else os.environ.get("SIGNOFF_VOUT")
+    if args.vin is None or vout is None:
+        raise MeasureError("--vin and --vout (or SIGNOFF_VOUT) are needed")
+    for one in waves:
+        check_presets(one, args.vin, float(vout))
     if args.measure == "residual":
         return [f"residual_pct = {value:.6g}" for value in residuals(waves[0])]
-    if args.vin is None or args.rs is None:
-        raise MeasureError("--vin and --rs are needed")
+    if args.rs is None:
+        raise MeasureError("--rs is needed")
     if args.measure == "drift":
         if len(waves) != 2:
             raise MeasureError("drift takes two raw files: the run's own condition, then 27 C and 3.3 V")
         values = []
         for one in waves:
             edges = clock_edges(one, "v(xdut.clk)")
-            if len(edges) < 6:
-                raise MeasureError(f"only {len(edges)} clock edges in a drift run")
-            values.append(input_resistance(one, edges[1], edges[-1]))
+            # The first two periods start the converter and are left out.
+            if len(edges) < 7:
+                raise MeasureError(f"only {len(edges)} clock edges in a drift run, fewer than the 7 of five settled periods")
+            values.append(input_resistance(one, edges[2], edges[-1]))
         return [f"rin_own_ohm = {values[0]:.6g}", f"rin_ref_ohm = {values[1]:.6g}", f"drift_pct = {100 * (values[0] / values[1] - 1):.6g}"]
     one = waves[0]
     figures, (start, stop) = efficiency(one, args.vin, args.rs, args.reservoir)
