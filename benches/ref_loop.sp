@@ -18,7 +18,8 @@ VINJ gp ga dc 0 ac 1
 IINJ vss gp dc 0 ac 0
 
 * LOADS
-XDOSC ibosc ibosc vss vss sg13_hv_nmos w=1u l=4u
+VLOAD ibosc oscload 0
+XDOSC oscload oscload vss vss sg13_hv_nmos w=1u l=4u
 XDTON ibton ibton vss vss sg13_hv_nmos w=1u l=4u
 XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
 XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
@@ -26,6 +27,23 @@ XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u
 XGREF vss vref vss vss sg13_hv_nmos w=2u l=1u
 
 .control
+save all @q.xbgr.xqa.qpnpmpa[ie] @q.xbgr.xqb1.qpnpmpa[ie] @q.xbgr.xqb2.qpnpmpa[ie] @q.xbgr.xqb3.qpnpmpa[ie]
++ @q.xbgr.xqb4.qpnpmpa[ie] @q.xbgr.xqb5.qpnpmpa[ie] @q.xbgr.xqb6.qpnpmpa[ie] @q.xbgr.xqb7.qpnpmpa[ie]
++ @q.xbgr.xqb8.qpnpmpa[ie]
+
+* OPERATING POINT
+* The core also balances with both PNPs nearly off, and a loop gain taken there means nothing.
+* Each PNP carries about a tenth of the branch current in the bandgap state.
+op
+let vref_v = v(vref)
+let qa_na = @q.xbgr.xqa.qpnpmpa[ie]*1e9
+let qb_na = (@q.xbgr.xqb1.qpnpmpa[ie] + @q.xbgr.xqb2.qpnpmpa[ie] + @q.xbgr.xqb3.qpnpmpa[ie]
++ + @q.xbgr.xqb4.qpnpmpa[ie] + @q.xbgr.xqb5.qpnpmpa[ie] + @q.xbgr.xqb6.qpnpmpa[ie]
++ + @q.xbgr.xqb7.qpnpmpa[ie] + @q.xbgr.xqb8.qpnpmpa[ie])*1e9
+let ib_na = i(vload)*1e9
+let bandgap = (qa_na gt 0.04*ib_na) and (qb_na gt 0.04*ib_na)
+print vref_v qa_na qb_na ib_na
+
 ac dec 20 1 100meg
 let vdrive = v(ga)
 let vload = v(gp)
@@ -48,6 +66,10 @@ meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0
 meas ac dc_db find loop_db at=1
 let pm_deg = 180 + phase_deg
+if op1.bandgap eq 0
+  echo "ref_loop: no bandgap operating point, the PNPs carry too little of the branch current"
+  let pm_deg = 0
+end
 print pm_deg ugf_hz dc_db
 .endc
 
