@@ -41,8 +41,9 @@ let qb_na = (@q.xbgr.xqb1.qpnpmpa[ie] + @q.xbgr.xqb2.qpnpmpa[ie] + @q.xbgr.xqb3.
 + + @q.xbgr.xqb4.qpnpmpa[ie] + @q.xbgr.xqb5.qpnpmpa[ie] + @q.xbgr.xqb6.qpnpmpa[ie]
 + + @q.xbgr.xqb7.qpnpmpa[ie] + @q.xbgr.xqb8.qpnpmpa[ie])*1e9
 let ib_na = i(vload)*1e9
+let vos_mv = (v(xbgr.na) - v(xbgr.nb))*1e3
 let bandgap = (qa_na gt 0.04*ib_na) and (qb_na gt 0.04*ib_na)
-print vref_v qa_na qb_na ib_na
+print vref_v qa_na qb_na ib_na vos_mv
 
 ac dec 20 1 100meg
 let vdrive = v(ga)

@@ -26,23 +26,23 @@ XCA na VSS cap_cmim w=18u l=18u
 * AMPLIFIER
 * Pair and mirrors are sized together for an input offset sigma of about 2 mV.
 XMT tail GP VDDA VDDA sg13_hv_pmos w=1u l=20u $ half unit, 25 nA tail
-XM1 left na tail VDDA sg13_hv_pmos w=2u l=20u $ 0.5 mV each
-XM2 right nb tail VDDA sg13_hv_pmos w=2u l=20u
+XM1 left na tail VDDA sg13_hv_pmos w=4u l=20u $ 0.5 mV each
+XM2 right nb tail VDDA sg13_hv_pmos w=4u l=20u
 XMN1 left left VSS VSS sg13_hv_nmos w=4u l=25u $ 0.7 mV each, long for low output conductance
 XMN2 right right VSS VSS sg13_hv_nmos w=4u l=25u
 XMN4 fold left VSS VSS sg13_hv_nmos w=4u l=25u
 XMP4 fold fold VDDA VDDA sg13_hv_pmos w=4u l=20u $ 0.5 mV each
 XMP5 GA fold VDDA VDDA sg13_hv_pmos w=4u l=20u
 XMN5 GA right VSS VSS sg13_hv_nmos w=4u l=25u
-XCC GA VDDA cap_cmim w=35u l=35u $ 1.84 pF, with the mirror gates on GA the dominant pole
+XCC GA VDDA cap_cmim w=60u l=60u $ 1.84 pF, with the mirror gates on GA the dominant pole
 
 * POWER-UP KICK
 * XCK holds kick low through the supply ramp, so XMSS lifts the right diode and GA is pulled down.
 * Once the core runs, the copy XMSC holds kick at VDDA and then carries no current.
-XMSC kick GP VDDA VDDA sg13_hv_pmos w=4u l=20u $ four units, so the kick ends early
+XMSC kick GP VDDA VDDA sg13_hv_pmos w=8u l=20u $ four units, so the kick ends early
 XMSL kick VSS VSS VSS sg13_hv_nmos w=0.45u l=1u $ leakage only, rearms the kick if the core stops
-XCK kick VSS cap_cmim w=10u l=10u
-XMSS right kick VDDA VDDA sg13_hv_pmos w=0.45u l=40u $ long channel limits the kick current
+XCK kick VSS cap_cmim w=5u l=5u
+XMSS right kick VDDA VDDA sg13_hv_pmos w=0.45u l=10u $ long channel limits the kick current
 
 * BANDGAP STATE DETECTOR
 * The core also balances at low current with both PNPs nearly off, where R1 carries nothing.
@@ -65,7 +65,7 @@ XMD1 det na dtail VDDA sg13_hv_pmos w=2u l=10u
 XMD2 dref rep dtail VDDA sg13_hv_pmos w=2u l=10u
 XMDN1 dref dref VSS VSS sg13_hv_nmos w=1u l=10u
 XMDN2 det dref VSS VSS sg13_hv_nmos w=1u l=10u
-XMDI inj GP VDDA VDDA sg13_hv_pmos w=1u l=20u $ push, twice the amplifier tail
+XMDI inj GP VDDA VDDA sg13_hv_pmos w=4u l=20u $ push, twice the amplifier tail
 XMDS inj det right VSS sg13_hv_nmos w=1u l=1u
 XCWD det VSS cparasitic c=2f
 XCWR rep VSS cparasitic c=2f
