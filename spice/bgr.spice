@@ -21,11 +21,11 @@ XCWB nb VSS cparasitic c=5f
 
 * The 1x node must stay more capacitive than the 8x node, or the core difference
 * changes sign above about 50 kHz and the loop loses its phase margin.
-XCA na VSS cap_cmim w=18u l=18u
+XCA na VSS cap_cmim w=24u l=24u
 
 * AMPLIFIER
 * Pair and mirrors are sized together for an input offset sigma of about 2 mV.
-XMT tail GP VDDA VDDA sg13_hv_pmos w=1u l=20u $ half unit, 25 nA tail
+XMT tail GP VDDA VDDA sg13_hv_pmos w=0.5u l=20u $ 25 nA tail
 XM1 left na tail VDDA sg13_hv_pmos w=4u l=20u $ 0.5 mV each
 XM2 right nb tail VDDA sg13_hv_pmos w=4u l=20u
 XMN1 left left VSS VSS sg13_hv_nmos w=4u l=25u $ 0.7 mV each, long for low output conductance
@@ -34,7 +34,7 @@ XMN4 fold left VSS VSS sg13_hv_nmos w=4u l=25u
 XMP4 fold fold VDDA VDDA sg13_hv_pmos w=4u l=20u $ 0.5 mV each
 XMP5 GA fold VDDA VDDA sg13_hv_pmos w=4u l=20u
 XMN5 GA right VSS VSS sg13_hv_nmos w=4u l=25u
-XCC GA VDDA cap_cmim w=60u l=60u $ 1.84 pF, with the mirror gates on GA the dominant pole
+XCC GA VDDA cap_cmim w=35u l=35u $ 1.84 pF, with the mirror gates on GA the dominant pole
 
 * POWER-UP KICK
 * XCK holds kick low through the supply ramp, so XMSS lifts the right diode and GA is pulled down.
@@ -65,7 +65,7 @@ XMD1 det na dtail VDDA sg13_hv_pmos w=2u l=10u
 XMD2 dref rep dtail VDDA sg13_hv_pmos w=2u l=10u
 XMDN1 dref dref VSS VSS sg13_hv_nmos w=1u l=10u
 XMDN2 det dref VSS VSS sg13_hv_nmos w=1u l=10u
-XMDI inj GP VDDA VDDA sg13_hv_pmos w=4u l=20u $ push, twice the amplifier tail
+XMDI inj GP VDDA VDDA sg13_hv_pmos w=2u l=20u $ push, two units
 XMDS inj det right VSS sg13_hv_nmos w=1u l=1u
 XCWD det VSS cparasitic c=2f
 XCWR rep VSS cparasitic c=2f
