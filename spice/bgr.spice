@@ -34,12 +34,12 @@ XMN4 fold left VSS VSS sg13_hv_nmos w=4u l=25u
 XMP4 fold fold VDDA VDDA sg13_hv_pmos w=4u l=20u $ 0.5 mV each
 XMP5 GA fold VDDA VDDA sg13_hv_pmos w=4u l=20u
 XMN5 GA right VSS VSS sg13_hv_nmos w=4u l=25u
-XCC GA VDDA cap_cmim w=35u l=35u $ 1.84 pF, with the mirror gates on GA the dominant pole
+XCC GA VDDA cap_cmim w=8u l=8u $ the mirror gates on GA carry most of the dominant pole
 
 * POWER-UP KICK
 * XCK holds kick low through the supply ramp, so XMSS lifts the right diode and GA is pulled down.
 * Once the core runs, the copy XMSC holds kick at VDDA and then carries no current.
-XMSC kick GP VDDA VDDA sg13_hv_pmos w=8u l=20u $ four units, so the kick ends early
+XMSC kick GP VDDA VDDA sg13_hv_pmos w=8u l=20u $ wide, so the kick ends early
 XMSL kick VSS VSS VSS sg13_hv_nmos w=0.45u l=1u $ leakage only, rearms the kick if the core stops
 XCK kick VSS cap_cmim w=5u l=5u
 XMSS right kick VDDA VDDA sg13_hv_pmos w=0.45u l=10u $ long channel limits the kick current
@@ -65,24 +65,25 @@ XMD1 det na dtail VDDA sg13_hv_pmos w=2u l=10u
 XMD2 dref rep dtail VDDA sg13_hv_pmos w=2u l=10u
 XMDN1 dref dref VSS VSS sg13_hv_nmos w=1u l=10u
 XMDN2 det dref VSS VSS sg13_hv_nmos w=1u l=10u
-XMDI inj GP VDDA VDDA sg13_hv_pmos w=2u l=20u $ push, two units
+XMDI inj GP VDDA VDDA sg13_hv_pmos w=2u l=20u $ push, about 100 nA at tt
 XMDS inj det right VSS sg13_hv_nmos w=1u l=1u
 XCWD det VSS cparasitic c=2f
 XCWR rep VSS cparasitic c=2f
 
 * OUTPUTS
+* Every copy is drawn as the core devices, because a 1u x 20u unit gives 5 to 12% more.
 * The timing copies and the VREF source are cascoded from VREF, so their drains sit near
 * 1.4 V and the ratio to the core holds from 2.2 to 3.6 V.
 XMR vrefc GP VDDA VDDA sg13_hv_pmos w=4u l=80u
 XMRC VREF VREF vrefc VDDA sg13_hv_pmos w=1u l=10u
 XR3 VREF VSS VSS rppd w=0.5u l=99.55u b=195 $ about 10 MOhm, 0.50 V at 50 nA
-XMO1 oscc GP VDDA VDDA sg13_hv_pmos w=4u l=80u $ timing copies drawn as the core devices
+XMO1 oscc GP VDDA VDDA sg13_hv_pmos w=4u l=80u $ 50 nA each at tt
 XMO1C IBOSC VREF oscc VDDA sg13_hv_pmos w=1u l=10u
 XMO2 tonc GP VDDA VDDA sg13_hv_pmos w=4u l=80u
 XMO2C IBTON VREF tonc VDDA sg13_hv_pmos w=1u l=10u
-XMO3 IBZLS GP VDDA VDDA sg13_hv_pmos w=1u l=20u $ unit copies, 50 nA each
-XMO4 IBZCMP GP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XMO5 IBPSW GP VDDA VDDA sg13_hv_pmos w=1u l=20u
+XMO3 IBZLS GP VDDA VDDA sg13_hv_pmos w=4u l=80u
+XMO4 IBZCMP GP VDDA VDDA sg13_hv_pmos w=4u l=80u
+XMO5 IBPSW GP VDDA VDDA sg13_hv_pmos w=4u l=80u
 XCWG GP VSS cparasitic c=5f
 
 .ends
