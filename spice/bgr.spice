@@ -65,7 +65,7 @@ XMD1 det na dtail VDDA sg13_hv_pmos w=2u l=10u
 XMD2 dref rep dtail VDDA sg13_hv_pmos w=2u l=10u
 XMDN1 dref dref VSS VSS sg13_hv_nmos w=1u l=10u
 XMDN2 det dref VSS VSS sg13_hv_nmos w=1u l=10u
-XMDI inj GP VDDA VDDA sg13_hv_pmos w=2u l=20u $ push, about 100 nA at tt
+XMDI inj GP VDDA VDDA sg13_hv_pmos w=1.5u l=20u $ push, about 75 nA at tt
 XMDS inj det right VSS sg13_hv_nmos w=1u l=1u
 XCWD det VSS cparasitic c=2f
 XCWR rep VSS cparasitic c=2f
