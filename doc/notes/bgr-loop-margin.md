@@ -6,8 +6,8 @@ We recovered the margin as follows:
 
 - the core mirrors, the VREF source and every output copy became 4u x 80u, and their gates now carry most of the dominant-pole capacitance on GA, with a 0.1 pF cap_cmim (XCC) beside them
 - the 1x node capacitor XCA went from 0.49 pF to 0.87 pF, so the 1x node stays clearly more capacitive than the 8x node
-- the amplifier tail stayed at 25 nA, because 37 nA cut start-up at ff_hot from 168 to 135 us over 30 samples but left only 59.3 deg at ss_cold
+- the amplifier tail stayed at 25 nA, because 37 nA left only 59.3 deg at ss_cold (10 samples, with the 100 nA start-up push of commit 6a9da04)
 
 In an intermediate netlist (uncommitted) the lowest phase margin over 10 samples at ss_cold was 55.5 deg with XCA at 0.30 pF, 61.5 deg at 0.87 pF and 64.6 deg at 1.35 pF. A larger XCA slows the 1x node in the low-current state (R2 is about 13 MOhm there), so the detector releases later and the current overshoots more. At 1.35 pF start-up at ff_hot took 165 us without mismatch, so we kept 0.87 pF.
 
-Final figures are in the note on start-up under mismatch (ref_loop with 10 samples, commit 6a9da04). The lowest phase margin is 63.4 deg, at ss_cold.
+Final figures are in the note on start-up under mismatch (ref_loop with 10 samples, commit 7efec02). The lowest phase margin is 63.3 deg, at ss_cold.
