@@ -39,7 +39,7 @@ XCC GA VDDA cap_cmim w=8u l=8u $ the mirror gates on GA carry most of the domina
 * POWER-UP KICK
 * XCK holds kick low through the supply ramp, so XMSS lifts the right diode and GA is pulled down.
 * Once the core runs, the copy XMSC holds kick at VDDA and then carries no current.
-XMSC kick GP VDDA VDDA sg13_hv_pmos w=8u l=20u $ wide, so the kick ends early
+XMSC kick GP VDDA VDDA sg13_hv_pmos w=4u l=20u $ ends the kick once the core carries a few nA
 XMSL kick VSS VSS VSS sg13_hv_nmos w=0.45u l=1u $ leakage only, rearms the kick if the core stops
 XCK kick VSS cap_cmim w=5u l=5u
 XMSS right kick VDDA VDDA sg13_hv_pmos w=0.45u l=10u $ long channel limits the kick current
