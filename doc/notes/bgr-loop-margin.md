@@ -10,4 +10,4 @@ We recovered the margin as follows:
 
 In an intermediate netlist (uncommitted) the lowest phase margin over 10 samples at ss_cold was 55.5 deg with XCA at 0.30 pF, 61.5 deg at 0.87 pF and 64.6 deg at 1.35 pF. A larger XCA slows the 1x node in the low-current state (R2 is about 13 MOhm there), so the detector releases later and the current overshoots more. At 1.35 pF start-up at ff_hot took 165 us without mismatch, so we kept 0.87 pF.
 
-Final figures are in the note on start-up under mismatch (ref_loop with 10 samples, commit 7efec02). The lowest phase margin is 63.3 deg, at ss_cold.
+Final figures are in the note on start-up under mismatch (ref_loop with 10 samples, commit 68718da). The lowest phase margin is 62.5 deg, at ss_cold.

@@ -1,6 +1,6 @@
 # Bandgap timing copies over the supply
 
-The copies that feed timing (IBOSC and IBTON) and the source of VREF have PMOS cascodes whose gates sit on VREF, so their mirror drains are held near 1.4 V whatever the load. ref_out sweeps VDDA from 2.2 to 3.6 V in dc and loads IBOSC with a 1u x 4u NMOS diode and IBTON with a 0.3u x 8u NMOS diode, the two ends of the receiving range. The spread is the highest current less the lowest over the sweep, divided by the current at 3.3 V. Runs: ref_out through a local configuration that includes the sign-off one, without mismatch and with 10 samples, commit 7efec02.
+The copies that feed timing (IBOSC and IBTON) and the source of VREF have PMOS cascodes whose gates sit on VREF, so their mirror drains are held near 1.4 V whatever the load. ref_out sweeps VDDA from 2.2 to 3.6 V in dc and loads IBOSC with a 1u x 4u NMOS diode and IBTON with a 0.3u x 8u NMOS diode, the two ends of the receiving range. The spread is the highest current less the lowest over the sweep, divided by the current at 3.3 V. Runs: ref_out through a local configuration that includes the sign-off one, without mismatch and with 10 samples, commit 68718da.
 
 | corner | IBOSC, load | IBTON, load | spread, nominal | spread, 10 samples |
 |---|---|---|---|---|
