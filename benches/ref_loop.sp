@@ -18,7 +18,7 @@ VINJ gp ga dc 0 ac 1
 IINJ vss gp dc 0 ac 0
 
 * LOADS
-VLOAD ibosc oscload 0
+VOSC ibosc oscload 0
 XDOSC oscload oscload vss vss sg13_hv_nmos w=1u l=4u
 XDTON ibton ibton vss vss sg13_hv_nmos w=1u l=4u
 XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
@@ -40,7 +40,7 @@ let qa_na = @q.xbgr.xqa.qpnpmpa[ie]*1e9
 let qb_na = (@q.xbgr.xqb1.qpnpmpa[ie] + @q.xbgr.xqb2.qpnpmpa[ie] + @q.xbgr.xqb3.qpnpmpa[ie]
 + + @q.xbgr.xqb4.qpnpmpa[ie] + @q.xbgr.xqb5.qpnpmpa[ie] + @q.xbgr.xqb6.qpnpmpa[ie]
 + + @q.xbgr.xqb7.qpnpmpa[ie] + @q.xbgr.xqb8.qpnpmpa[ie])*1e9
-let ib_na = i(vload)*1e9
+let ib_na = i(vosc)*1e9
 let vos_mv = (v(xbgr.na) - v(xbgr.nb))*1e3
 let bandgap = (qa_na gt 0.04*ib_na) and (qb_na gt 0.04*ib_na)
 print vref_v qa_na qb_na ib_na vos_mv
