@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 clean
+.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 clean
 
 all: seq
 
@@ -39,6 +39,12 @@ dr3: seq
 
 dr7: seq
 	signoff sim $(CONFIG) supply_order --corner tt
+
+dr10:
+	signoff sim $(CONFIG) ref_offset --corner tt,ss_cold,ff_hot --schematic -j 2
+
+dr13:
+	signoff sim $(CONFIG) ref_out --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
 clean:
 	rm -rf build

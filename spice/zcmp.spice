@@ -86,9 +86,6 @@ XM5 x2 x1 VSS VSS sg13_hv_nmos w=2u l=1u
 XM6 x2s pbias VDDA VDDA sg13_hv_pmos w=8u l=15u          ; 200 nA, sets the trip 25 mV above the clamp
 XM6S x2 hold x2s VDDA sg13_hv_pmos w=2u l=0.4u
 XM6P x2 s2gh VDDA VDDA sg13_hv_pmos w=1u l=0.4u          ; x2 preset high until S2 is on
-* x2 falls only as fast as XM5 outgrows 200 nA, which left the output NOR in its linear region for tens of ns.
-* Once zcr starts to rise it pulls x2 down, so the edge into the latch snaps. The S2G sense clears zcr and so ends it.
-XM5F x2 zcr VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * OUTPUTS
 XMO1 zc1 x2 VDDA VDDA sg13_hv_pmos w=3u l=0.4u
