@@ -12,4 +12,4 @@ We added a 0.49 pF cap_cmim (XCA) on the 1x node, so that this node always has t
 | ss_cold | 64 deg       | 16.2 kHz  | 59.1 dB      |
 | ff_hot  | 81 deg       | 8.4 kHz   | 49.5 dB      |
 
-The capacitors were changed again when the core mirrors grew for matching; the figures above belong to the first cut. See the note on loop margin (bgr-loop-margin).
+The capacitors were changed again when the core mirrors grew for matching; the figures above belong to the first cut. See the note "Bandgap loop margin with the low-offset amplifier".
