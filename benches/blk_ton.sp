@@ -1,46 +1,73 @@
-Merrin ton block bench
-
-.param vdd=3.3 vddd=1.2
+Merrin on-time generator biased by the reference, 1 MHz and 90 kHz
+.param vdd=3.3 vddd=1.2 period=1u
+.include ../spice/bgr.spice
 .include ../spice/ton.spice
-.option method=gear reltol=1e-4
 
 * SUPPLIES
 VSUPA vdda 0 {vdd}
 VSUPD vddd 0 {vddd}
+VMEASA vdda vdda_ton 0
+VMEASD vddd vddd_ton 0
 VGND vss 0 0
 
-* STIMULUS
-IBIAS vss ib 50n
-VREFSRC refsrc vss 0.5
-RREF refsrc vref 100k
-VEN ensrc vss pulse(0 {vddd} 1u 2n 2n 600n 11.111u)
+* REFERENCE
+Xbgr vdda vss vref gbias gbias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
+XDOSC ibosc ibosc vss vss sg13_hv_nmos w=1u l=4u
+XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
+XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
+XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u
+
+* ENABLE
+* TON_EN stays high for 640 ns, past the slow corner's on-time, because here nothing ends it on TON_DONE.
+VEN ensrc vss pulse(0 {vddd} 1u 0.2n 0.2n 640n {period})
 REN ensrc ton_en 1k
 
-* ON-TIME BLOCK
-XTON vdda vddd vss vref ib ton_en ton_done merrin_ton
+* ON-TIME GENERATOR
+XTON vdda_ton vddd_ton vss vref ibton ton_en ton_done merrin_ton
 
-* LOAD
-* Input of one sg13g2_inv_1
+* LOADS
+* Input of one sg13g2_inv_1 and the wires of the converter's floor plan
 XLN loadout ton_done vss vss sg13_lv_nmos w=0.74u l=0.13u
 XLP loadout ton_done vddd vddd sg13_lv_pmos w=1.12u l=0.13u
-
-.tran 1n 46u 0 2n
+XCWD ton_done vss cparasitic c=8f
+XCWE ton_en vss cparasitic c=8f
+XCWR vref vss cparasitic c=20f
+XCWI ibton vss cparasitic c=15f
 
 .control
-run
+* 1 MHZ
+tran 0.5n 10u 0 2n
 let half = v(vddd)[0]/2
-meas tran ton1 trig v(ton_en) val=$&half rise=2 targ v(ton_done) val=$&half rise=2
-meas tran ton2 trig v(ton_en) val=$&half rise=3 targ v(ton_done) val=$&half rise=3
-meas tran ton3 trig v(ton_en) val=$&half rise=4 targ v(ton_done) val=$&half rise=4
-meas tran doneoff trig v(ton_en) val=$&half fall=3 targ v(ton_done) val=$&half fall=3
-meas tran ia avg i(vsupa) from=12.111u to=45.444u
-meas tran id avg i(vsupd) from=12.111u to=45.444u
-let ton_ns = (ton1 + ton2 + ton3)/3*1e9
-let ton_spread_ns = (max(max(ton1, ton2), ton3) - min(min(ton1, ton2), ton3))*1e9
-let done_fall_ns = doneoff*1e9
-let ivdda_na = -ia*1e9
-let ivddd_na = -id*1e9
-print ton_ns ton_spread_ns done_fall_ns ivdda_na ivddd_na
+let k = 1
+while k <= 9
+  meas tran ton trig v(ton_en) val=$&half rise=$&k targ v(ton_done) val=$&half rise=$&k
+  let ton_ns = ton*1e9
+  print ton_ns
+  let k = k + 1
+end
+meas tran idle_max max v(ton_done) from=1.7u to=1.99u
+let idle_mv = idle_max*1e3
+print idle_mv
+
+* 90 KHZ
+alterparam period=11.111u
+reset
+tran 0.5n 36u 0 2n
+let half = v(vddd)[0]/2
+let k = 1
+while k <= 3
+  meas tran ton trig v(ton_en) val=$&half rise=$&k targ v(ton_done) val=$&half rise=$&k
+  let ton_ns = ton*1e9
+  print ton_ns
+  let k = k + 1
+end
+meas tran idle_max max v(ton_done) from=1.7u to=12.1u
+meas tran ia avg i(vmeasa) from=1u to=23.222u
+meas tran id avg i(vmeasd) from=1u to=23.222u
+let idle_mv = idle_max*1e3
+let ivdda_na = ia*1e9
+let ivddd_na = id*1e9
+print idle_mv ivdda_na ivddd_na
 .endc
 
 .end

@@ -1,56 +1,67 @@
 .subckt merrin_ton VDDA VDDD VSS VREF IB TON_EN TON_DONE
 
-* ENABLE LEVEL SHIFT
+* ENABLE
 XMEP en_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ wide pull-up, HV PMOS is weak at 1.08 V
 XMEN en_n TON_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMLN1 en_hb TON_EN VSS VSS sg13_hv_nmos w=2u l=0.45u $ pull-downs overpower the latch at VDDD 1.08 V
-XMLN2 en_h en_n VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMLP1 en_hb en_h VDDA VDDA sg13_hv_pmos w=0.45u l=1u $ weak cross-coupled loads
-XMLP2 en_h en_hb VDDA VDDA sg13_hv_pmos w=0.45u l=1u
-XCWH en_h VSS cparasitic c=2f
-XCWHB en_hb VSS cparasitic c=2f
-
-* RESET DELAY
-* The ramp reset is released about 12 ns after the feed switch closes, so that the charge
-* stored on the idle feed node is dumped into the reset and not into the ramp.
-XMDP1 slow en_n VDDD VDDD sg13_hv_pmos w=0.45u l=4u $ slow rising edge sets the delay
-XMDN1 slow en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMDP2 rst slow VDDD VDDD sg13_hv_pmos w=1u l=0.4u
-XMDN2 rst slow VSS VSS sg13_hv_nmos w=0.45u l=2u $ slow falling edge adds to it
-XCWRS rst VSS cparasitic c=2f
+XCWN en_n VSS cparasitic c=2f
+XMDP en_d en_n VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMDN en_d en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCWE en_d VSS cparasitic c=1f
 
 * BIAS
-XMNI IB IB VSS VSS sg13_hv_nmos w=1u l=4u $ receiving diode for the 50 nA bias
-XMNC pb IB VSS VSS sg13_hv_nmos w=1u l=4u
-XMPD pb pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ strong inversion, so a kick on pb moves the current less
-XCWB pb VSS cparasitic c=2f
+* The NMOS copy is cascoded from a stacked diode pair, and each PMOS copy is a self-cascode pair
+* on pb, a long device at VDDA under a wider one, so that the copies hold their ratio from 2.2 to 3.6 V.
+XMNI nb nb VSS VSS sg13_hv_nmos w=1u l=4u $ receiving diodes for the 50 nA bias
+XMNIK IB IB nb VSS sg13_hv_nmos w=1u l=4u
+XMNC nc nb VSS VSS sg13_hv_nmos w=1u l=4u
+XMNCK pb IB nc VSS sg13_hv_nmos w=1u l=4u
+XMPD pd pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ strong inversion, so an error on pb moves the current less
+XMPDK pb pb pd pd sg13_hv_pmos w=1u l=2u
 XCWI IB VSS cparasitic c=2f
-XCPB pb VDDA cap_cmim w=26u l=26u $ 1 pF holds pb when the feed and boost switches close
+XCWNB nb VSS cparasitic c=1f
+XCWB pb VSS cparasitic c=2f
 
 * RAMP
-XMPC feed pb VDDA VDDA sg13_hv_pmos w=2u l=15u ng=4 $ four units, 200 nA charging current
-XMPS feed en_h ramp VSS sg13_hv_nmos w=1u l=0.45u $ drain-side switch keeps pb free of source steps
-XMRS ramp rst VSS VSS sg13_hv_nmos w=1u l=0.45u $ clears the ramp and absorbs the feed charge
-XCON ramp VSS cap_cmim w=10.12u l=10.12u $ 154 fF, with parasitics and comparator delay gives 440 ns
+* The ramp copy runs all the time and the reset sinks it while TON_EN is low, so no device on pb
+* ever leaves saturation. Switching it on and off kicked pb by 15 mV, which stretched ton by 4% at 1 MHz.
+XMPC pc pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u
+XMPCK ramp pb pc pc sg13_hv_pmos w=1u l=2u
+XMRS ramp en_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ VDDD gate, so the ramp starts with TON_EN
+XMRD ramp en_d ramp VSS sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the reset's channel charge
+XCON ramp VSS cap_cmim w=4.6u l=4.6u $ sets ton to 440 ns at typical
 XCWR ramp VSS cparasitic c=2f
-XCWF feed VSS cparasitic c=1f
+
+* REFERENCE FILTER
+* The comparator input steps with its tail. The filter keeps that step off the shared VREF line.
+XRVF VREF vrefl VSS rhigh w=0.5u l=96u b=3 $ about 1.3 MOhm
+XCVF vrefl VSS cap_cmim w=26u l=26u $ 1 pF
 
 * COMPARATOR
-XMT1 tail pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ 50 nA standing tail
-XMT3 boost pb VDDA VDDA sg13_hv_pmos w=1.5u l=15u ng=3 $ three more units while TON_EN is high
-XMTS tail en_hb boost VDDA sg13_hv_pmos w=1u l=0.4u
-XM1 dl VREF tail VDDA sg13_hv_pmos w=2u l=1u $ bulk at VDDA keeps the idle cmp level well above the inverter threshold
-XM2 cmp ramp tail VDDA sg13_hv_pmos w=2u l=1u
-XMN1 dl dl VSS VSS sg13_hv_nmos w=0.5u l=1u $ small load for a light cmp node
-XMN2 cmp dl VSS VSS sg13_hv_nmos w=0.5u l=1u
-XCWC cmp VSS cparasitic c=1f
+* The tail never switches, because a step in it reaches the free ramp through XM2.
+XMT1 ts pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ 50 nA
+XMT1K tail pb ts ts sg13_hv_pmos w=1u l=2u
+XM1 out vrefl tail tail sg13_hv_pmos w=2.4u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
+XM2 dr ramp tail tail sg13_hv_pmos w=1u l=1u
+XMN2 dr dr VSS VSS sg13_hv_nmos w=0.5u l=1u
+XMN1 out dr VSS VSS sg13_hv_nmos w=0.5u l=1u
+XCWT tail VSS cparasitic c=1f
+XCWO out VSS cparasitic c=1f
+XCWD dr VSS cparasitic c=1f
 
-* OUTPUT
-XMIP above cmp VDDD VDDD sg13_hv_pmos w=0.6u l=0.4u $ HV inverter on VDDD, takes the VDDA-level cmp swing
-XMIN above cmp VSS VSS sg13_hv_nmos w=0.45u l=0.45u
-XMAP1 done_n above VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
+* OUTPUT LATCH
+* cmp is set high while TON_EN is low and then held by a weak keeper. Once out lets XMN4
+* overpower the keeper, the feedback pull-down takes over and cmp falls in a single fast edge.
+XMN4 cmp out VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMKP cmp cmpb VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak keeper
+XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMFN cmp cmpb fbn VSS sg13_hv_nmos w=0.5u l=0.45u
+XMFE fbn TON_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCWC cmp VSS cparasitic c=1f
+XMIP cmpb cmp VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMIN cmpb cmp VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMAP1 done_n cmpb VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
 XMAP2 done_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
-XMAN1 done_n above mid VSS sg13_hv_nmos w=1u l=0.45u
+XMAN1 done_n cmpb mid VSS sg13_hv_nmos w=1u l=0.45u
 XMAN2 mid TON_EN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMOP TON_DONE done_n VDDD VDDD sg13_hv_pmos w=2u l=0.4u $ output inverter for one standard-cell input
 XMON TON_DONE done_n VSS VSS sg13_hv_nmos w=1u l=0.45u
