@@ -18,7 +18,7 @@ XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
 XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u
 
 * ENABLE
-* TON_EN stays high for 640 ns, past the slow corner's on-time, because here nothing ends it on TON_DONE.
+* TON_EN stays high for 640 ns, past the slow corner's on-time, because nothing here ends it on TON_DONE.
 VEN ensrc vss pulse(0 {vddd} 1u 0.2n 0.2n 640n {period})
 REN ensrc ton_en 1k
 
@@ -45,9 +45,19 @@ while k <= 9
   print ton_ns
   let k = k + 1
 end
-meas tran idle_max max v(ton_done) from=1.7u to=1.99u
-let idle_mv = idle_max*1e3
-print idle_mv
+
+* TON_DONE while TON_EN is low, from the operating point on and from 10 ns after each pulse
+meas tran idle_first max v(ton_done) from=0 to=0.99u
+let idle_max = idle_first
+let k = 0
+while k < 9
+  let from = 1.65u + k*1u
+  let to = 1.99u + k*1u
+  meas tran idle max v(ton_done) from=$&from to=$&to
+  let idle_max = max(idle_max, idle)
+  let k = k + 1
+end
+let fast_idle = idle_max
 
 * 90 KHZ
 alterparam period=11.111u
@@ -61,13 +71,21 @@ while k <= 3
   print ton_ns
   let k = k + 1
 end
-meas tran idle_max max v(ton_done) from=1.7u to=12.1u
+
+* Comparator delay, from the ramp passing the filtered reference to TON_DONE
+meas tran cross when v(xton.ramp)=v(xton.vrefl) rise=2
+meas tran done when v(ton_done)=$&half rise=2
+let tcmp_ns = (done - cross)*1e9
+
+meas tran idle1 max v(ton_done) from=1.65u to=12.1u
+meas tran idle2 max v(ton_done) from=12.76u to=23.2u
 meas tran ia avg i(vmeasa) from=1u to=23.222u
 meas tran id avg i(vmeasd) from=1u to=23.222u
-let idle_mv = idle_max*1e3
+let done_idle_mv = max(max(tran1.fast_idle, idle1), idle2)*1e3
 let ivdda_na = ia*1e9
 let ivddd_na = id*1e9
-print idle_mv ivdda_na ivddd_na
+let power_nw = ivdda_na*v(vdda)[0] + ivddd_na*v(vddd)[0]
+print tcmp_ns done_idle_mv ivdda_na ivddd_na power_nw
 .endc
 
 .end
