@@ -57,12 +57,16 @@ XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMFN cmp cmpb fbn VSS sg13_hv_nmos w=0.5u l=0.45u
 XMFE fbn TON_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCWC cmp VSS cparasitic c=1f
+XCWCB cmpb VSS cparasitic c=1f
+XCWF fbn VSS cparasitic c=0.5f
 XMIP cmpb cmp VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMIN cmpb cmp VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMAP1 done_n cmpb VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
 XMAP2 done_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMAN1 done_n cmpb mid VSS sg13_hv_nmos w=1u l=0.45u
 XMAN2 mid TON_EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCWDN done_n VSS cparasitic c=1f
+XCWM mid VSS cparasitic c=0.5f
 XMOP TON_DONE done_n VDDD VDDD sg13_hv_pmos w=2u l=0.4u $ output inverter for one standard-cell input
 XMON TON_DONE done_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 
