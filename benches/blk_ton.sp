@@ -77,6 +77,17 @@ meas tran cross when v(xton.ramp)=v(xton.vrefl) rise=2
 meas tran done when v(ton_done)=$&half rise=2
 let tcmp_ns = (done - cross)*1e9
 
+* Edges into logic, second pulse
+let vd = v(vddd)[0]
+let high = 0.7*vd
+let low = 0.3*vd
+meas tran cmp_high when v(xton.cmp)=$&high fall=2
+meas tran cmp_low when v(xton.cmp)=$&low fall=2
+meas tran done_low when v(ton_done)=$&low rise=2
+meas tran done_high when v(ton_done)=$&high rise=2
+let cmp_fall_ns = (cmp_low - cmp_high)*1e9
+let done_rise_ns = (done_high - done_low)*1e9
+
 meas tran idle1 max v(ton_done) from=1.65u to=12.1u
 meas tran idle2 max v(ton_done) from=12.76u to=23.2u
 meas tran ia avg i(vmeasa) from=1u to=23.222u
@@ -85,7 +96,7 @@ let done_idle_mv = max(max(tran1.fast_idle, idle1), idle2)*1e3
 let ivdda_na = ia*1e9
 let ivddd_na = id*1e9
 let power_nw = ivdda_na*v(vdda)[0] + ivddd_na*v(vddd)[0]
-print tcmp_ns done_idle_mv ivdda_na ivddd_na power_nw
+print tcmp_ns cmp_fall_ns done_rise_ns done_idle_mv ivdda_na ivddd_na power_nw
 .endc
 
 .end

@@ -28,7 +28,7 @@ XMPC pc pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u
 XMPCK ramp pb pc pc sg13_hv_pmos w=1u l=2u
 XMRS ramp en_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ VDDD gate, so the ramp starts with TON_EN
 XMRD ramp en_d ramp VSS sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the reset's channel charge
-XCON ramp VSS cap_cmim w=4.6u l=4.6u $ sets ton to 440 ns at typical
+XCON ramp VSS cap_cmim w=4.57u l=4.57u $ sets ton to 440 ns at typical
 XCWR ramp VSS cparasitic c=2f
 
 * REFERENCE FILTER
@@ -48,17 +48,15 @@ XCWT tail VSS cparasitic c=1f
 XCWO out VSS cparasitic c=1f
 XCWD dr VSS cparasitic c=1f
 
-* OUTPUT LATCH
-* cmp is set high while TON_EN is low and then held by a weak keeper. Once out lets XMN4
-* overpower the keeper, the feedback pull-down takes over and cmp falls in a single fast edge.
+* OUTPUT STAGE
+* out rises exponentially in XMN4's current, so cmp falls in a few nanoseconds once XMN4 passes
+* the weak pull-up. No feedback acts on cmp, because a regenerative flip stopped the simulator.
+XMOR out en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ clears out as TON_EN falls
 XMN4 cmp out VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMKP cmp cmpb VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak keeper
+XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up
 XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
-XMFN cmp cmpb fbn VSS sg13_hv_nmos w=0.5u l=0.45u
-XMFE fbn TON_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCWC cmp VSS cparasitic c=1f
 XCWCB cmpb VSS cparasitic c=1f
-XCWF fbn VSS cparasitic c=0.5f
 XMIP cmpb cmp VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMIN cmpb cmp VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMAP1 done_n cmpb VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
