@@ -32,12 +32,15 @@ XCON ramp VSS cap_cmim w=4.57u l=4.57u $ sets ton to 440 ns at typical
 XCWR ramp VSS cparasitic c=2f
 
 * REFERENCE FILTER
-* The comparator input steps with its tail. The filter keeps that step off the shared VREF line.
+* The tail follows the ramp and drops at every reset, and XM1 couples that into its gate.
+* The filter keeps the step off the shared VREF line.
 XRVF VREF vrefl VSS rhigh w=0.5u l=96u b=3 $ about 1.3 MOhm
 XCVF vrefl VSS cap_cmim w=26u l=26u $ 1 pF
 
 * COMPARATOR
 * The tail never switches, because a step in it reaches the free ramp through XM2.
+* XM1 is 2.4 times XM2, so out rises before the ramp reaches VREF by an offset that grows with
+* absolute temperature. That cancels the growth of the delay, which is about 72 ns at typical.
 XMT1 ts pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ 50 nA
 XMT1K tail pb ts ts sg13_hv_pmos w=1u l=2u
 XM1 out vrefl tail tail sg13_hv_pmos w=2.4u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
