@@ -72,9 +72,18 @@ Every figure below comes from blk_ton at commit 97b3fc0, run with signoff sim at
 
 The 2.2 to 3.6 V columns give the change at 1 MHz and then at 90 kHz. VDDA moves ton by 0.45% at most, against the 0.5% set in the Merrin design review (DR-13). The comparator delay moves by at most 1.2 ns within a corner. The 1 MHz pulses are about 1.1 ns (0.25%) shorter than the 90 kHz pulses at every point.
 
-The temperature term of ton, about -1.2% at -40 C and +1.6 to +2.1% at 105 C, comes from the ramp and not from the comparator, whose delay stays within 1.2 ns. In operating points of the same testbench at tt and 2.2 V (a scratch copy with ammeters, uncommitted), the ratio of VREF to the bias current moved -0.93% at -40 C and +1.53% at 105 C against 27 C, which is most of the -1.11% and +1.72% of ton there. The Merrin architecture (Input resistance) expects R_in to follow the ratio of the bias current to VREF, because the oscillator's frequency follows it too. rin_drift was not run in this work, so the share of this term in R_in is not known from it.
+The temperature term of ton, about -1.2% at -40 C and +1.6 to +2.1% at 105 C, comes from the ramp and not from the comparator, whose delay stays within 1.2 ns. In operating points of the same testbench at tt and 2.2 V (a scratch copy with ammeters, uncommitted), the ratio of VREF to the bias current moved -0.93% at -40 C and +1.53% at 105 C against 27 C, which is most of the -1.11% and +1.72% of ton there. The Merrin architecture (Input resistance) expects R_in to follow the ratio of the bias current to VREF, because the oscillator's frequency follows it too.
 
 The currents include the after-trip current of the output pull-up for up to 300 ns each pulse, because TON_EN stays high for 640 ns. At tt the block takes 523 nW against its budget of 0.6 uW.
+
+## Whole converter
+
+The rin bench was run at tt only, with the on-time netlist of commit 97b3fc0 and the other blocks at their first cut. R_in was 2274.2 Ohm at 27 C and 3.3 V against the design value of 2273 Ohm.
+
+| rin at tt | R_in | drift against 27 C, 3.3 V |
+|---|---|---|
+| -40 C, 2.2 V | 2336.6 Ohm | +2.74% |
+| 105 C, 2.2 V | 2319.0 Ohm | +1.97% |
 
 ## Crossings
 
@@ -88,4 +97,4 @@ Each process was also run with the opposite passives, over the same nine points 
 ## Not run
 
 - Mismatch. No sample was run.
-- The whole converter. conv_hi, conv_lo and rin were not run with this netlist.
+- The whole converter at ss_cold and ff_hot, and rin at the other points of its sweep. conv_hi and conv_lo were not run with this netlist.
