@@ -83,7 +83,11 @@ The rin bench was run at tt only, with the on-time netlist of commit 97b3fc0 and
 | rin at tt | R_in | drift against 27 C, 3.3 V |
 |---|---|---|
 | -40 C, 2.2 V | 2336.6 Ohm | +2.74% |
+| 27 C, 2.2 V | 2330.8 Ohm | +2.49% |
+| 27 C, 3.6 V | 2277.5 Ohm | +0.15% |
 | 105 C, 2.2 V | 2319.0 Ohm | +1.97% |
+
+At 27 C and 2.2 V the on-time moves +0.30%, which alone would lower R_in by about 0.6%. The +2.49% therefore comes from the other blocks at 2.2 V (the switches on VDRV or the oscillator), which this work did not separate.
 
 ## Crossings
 
