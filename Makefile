@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 clean
+.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton clean
 
 all: seq
 
@@ -29,6 +29,10 @@ pytest:
 
 signoff: seq
 	signoff run $(CONFIG)
+
+# ON-TIME SWEEP
+ton:
+	signoff sim $(CONFIG) blk_ton --corner tt,ss_cold,ff_hot --at temp=-40,27,105 --at vdd=2.2,3.3,3.6 -j 2
 
 # DESIGN REVIEW RUNS
 dr1: seq

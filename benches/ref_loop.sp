@@ -20,7 +20,9 @@ IINJ vss gp dc 0 ac 0
 * LOADS
 VOSC ibosc oscload 0
 XDOSC oscload oscload vss vss sg13_hv_nmos w=1u l=4u
-XDTON ibton ibton vss vss sg13_hv_nmos w=1u l=4u
+* The on-time block receives its bias in two stacked diodes, about 1.4 V.
+XDTON ibton ibton tonmid vss sg13_hv_nmos w=1u l=4u
+XDTONB tonmid tonmid vss vss sg13_hv_nmos w=1u l=4u
 XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
 XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
 XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u

@@ -16,7 +16,9 @@ XBGR vdda vss vref bias bias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
 * LOADS
 XDOSC ibosc ibosc vss vss sg13_hv_nmos w=1u l=4u
 VSENSE ibton tonload 0
-XDTON tonload tonload vss vss sg13_hv_nmos w=1u l=4u
+* The on-time block receives its bias in two stacked diodes, about 1.4 V.
+XDTON tonload tonload tonmid vss sg13_hv_nmos w=1u l=4u
+XDTONB tonmid tonmid vss vss sg13_hv_nmos w=1u l=4u
 XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
 XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
 XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u

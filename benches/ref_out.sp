@@ -12,11 +12,13 @@ VGND vss 0 0
 XBGR vdda vss vref bias bias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
 
 * LOADS
-* The two timing copies go into diodes at the ends of the receiving range (about 0.6 and 0.8 V).
+* The two timing copies go into their blocks' receiving diodes.
 VOSC ibosc oscload 0
 XDOSC oscload oscload vss vss sg13_hv_nmos w=1u l=4u
 VTON ibton tonload 0
-XDTON tonload tonload vss vss sg13_hv_nmos w=0.3u l=8u
+* The on-time block receives its bias in two stacked diodes, about 1.4 V.
+XDTON tonload tonload tonmid vss sg13_hv_nmos w=1u l=4u
+XDTONB tonmid tonmid vss vss sg13_hv_nmos w=1u l=4u
 XDZLS ibzls ibzls vss vss sg13_hv_nmos w=1u l=4u
 XDZCMP ibzcmp ibzcmp vss vss sg13_hv_nmos w=1u l=4u
 XDPSW ibpsw ibpsw vss vss sg13_hv_nmos w=1u l=4u
