@@ -6,6 +6,8 @@ merrin zero-current detector block bench (merrin_zls and merrin_zcmp)
 .param twindow={tenable+300n}
 .option method=gear reltol=1e-4
 
+.include ../spice/bgr.spice
+.include ../spice/lvlup.spice
 .include ../spice/zls.spice
 .include ../spice/zcmp.spice
 
@@ -14,11 +16,21 @@ VDDZ vdda_zls 0 {vdd}
 VDDC vdda_zcmp 0 {vdd}
 VDRV vdrv 0 {vdd}
 VDDD vddd 0 {vddd}
-VREF vref 0 {vdd}
+VDDB vdda_bgr 0 {vdd}
 VOUT vout 0 {vout}
 VIN vin 0 {vin}
-IBZ vref ib_zls 50n
-IBC vref ib_zcmp 50n
+
+* BIAS
+* The reference has its own supply so that each block's VDDA current is read alone.
+XBGR vdda_bgr 0 vref gbias gbias ibosc ibton ibz ibc ibpsw merrin_bgr
+VIBZ ibz ib_zls 0
+VIBC ibc ib_zcmp 0
+XDOSC ibosc ibosc 0 0 sg13_hv_nmos w=2u l=10u
+XDTON ibton ibton 0 0 sg13_hv_nmos w=2u l=10u
+XDPSW ibpsw ibpsw 0 0 sg13_hv_nmos w=2u l=10u
+XCW1 ib_zls 0 cparasitic c=15f
+XCW2 ib_zcmp 0 cparasitic c=15f
+XCW3 vref 0 cparasitic c=20f
 
 * ENABLE AND PHASES
 VEN en_src 0 pulse(0 {vddd} {tstart} 2n 2n {tenable} 1)
@@ -77,6 +89,15 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .meas tran delay_ns param='(tzc-tcross)*1e9'
 .meas tran loop_ns param='(ts2off-tcross)*1e9'
 .meas tran toff_ns param='(ts2off-toff)*1e9'
+* Lead of the input crossing over the current's zero, read from the ramp's own slope
+.meas tran icross find i(vil) at=tcross
+.meas tran lead_ns param='1e9*icross*220u/vout'
+
+* BIAS CURRENTS
+.meas tran ibz avg i(vibz) from={tstart} to={tstart+twindow}
+.meas tran ibc avg i(vibc) from={tstart} to={tstart+twindow}
+.meas tran ib_zls_na param='1e9*ibz'
+.meas tran ib_zcmp_na param='1e9*ibc'
 
 * SUPPLY CURRENT, ONE LO-POINT PERIOD
 .meas tran qzls integ i(vddz) from={tstart} to={tstart+twindow}

@@ -1,22 +1,7 @@
-* ENABLE LEVEL SHIFTER
-.subckt merrin_zcmp_lvlup VDDA VDDD VSS A EN ENB
-XMI1 ab A VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMI2 ab A VDDD VDDD sg13_hv_pmos w=2u l=0.4u
-* Weak cross-coupled loads so the 1.08 V NMOS pull-downs win at ss_cold
-XML1 nb na VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-XML2 na nb VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-XML3 nb A VSS VSS sg13_hv_nmos w=2u l=0.45u
-XML4 na ab VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMB1 ENB na VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMB2 ENB na VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
-XMB3 EN nb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMB4 EN nb VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
-.ends
-
 .subckt merrin_zcmp VDDA VDDD VSS INP INN ZCD_EN S2G IB ZC ZCD
 
 * ENABLE AND S2 GATE SENSE
-XLS VDDA VDDD VSS ZCD_EN en enb merrin_zcmp_lvlup
+XLS VDDA VDDD VSS ZCD_EN en enb merrin_lvlup
 XMS1 s2gb S2G VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMS2 s2gb S2G VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 XMS3 s2gh s2gb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -35,19 +20,20 @@ XMN6 run hold VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 * The load mirror lags a rising tail, which would otherwise lift x1 and trip early at low V_out.
 XRD run rundl VSS rppd w=0.5u l=770u
 XCD rundl VSS cap_cmim w=8u l=8u
-XMD1 blank rundl VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMD2 blank rundl VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
+* Long channels hold the crowbar current of this slow edge to about 1 uA.
+XMD1 blank rundl VSS VSS sg13_hv_nmos w=0.5u l=8u
+XMD2 blank rundl VDDA VDDA sg13_hv_pmos w=0.5u l=8u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
 XMB1 pbias IB VSS VSS sg13_hv_nmos w=2u l=10u           ; 50 nA, runs always
 * At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
 * start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
-XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=15u
+XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=20u
 XCB pbias VDDA cap_cmim w=20u l=20u
 
 * CLAMP REFERENCE
-XMC0 clref pbias VDDA VDDA sg13_hv_pmos w=4u l=15u       ; 100 nA while enabled
+XMC0 clref pbias VDDA VDDA sg13_hv_pmos w=4u l=20u       ; 100 nA while enabled
 XMC0S vclamp enb clref VDDA sg13_hv_pmos w=1u l=0.4u
 XMC1 vclamp vclamp vc1 VSS sg13_hv_nmos w=2u l=1u
 XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=2u l=1u
@@ -56,7 +42,7 @@ XMC3 vclamp enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 * INPUT STAGE
 * The tail stays on for the whole enable window because a tail step at the S2 edge kicks the
 * follower outputs through the pair's gate capacitance and trips the stage through the load mirror lag.
-XMT0 tail0 pbias VDDA VDDA sg13_hv_pmos w=12u l=1.5u     ; 3 uA
+XMT0 tail0 pbias VDDA VDDA sg13_hv_pmos w=12u l=2u       ; 3 uA
 XMT0S tail enb tail0 VDDA sg13_hv_pmos w=2u l=0.4u
 XM1 d1 INP tail tail sg13_hv_pmos w=25u l=2u             ; matches XM2 and XM2B together
 XM2 x1 INN tail tail sg13_hv_pmos w=20u l=2u
@@ -66,9 +52,9 @@ XM4 x1 d1 VSS VSS sg13_hv_nmos w=2u l=2u
 
 * X1 CLAMP AND RESET
 * x1 is clamped a little below the trip level of XM5 to keep its swing at the crossing small.
-XMCL VDDA vclamp x1 VSS sg13_hv_nmos w=2u l=1u
+XMCL VDDA vclamp x1 VSS sg13_hv_nmos w=1u l=1u
 XMRX x1 blank rx VSS sg13_hv_nmos w=1u l=0.45u
-XMRX2 rx IB VSS VSS sg13_hv_nmos w=20u l=10u              ; 1 uA against the clamp
+XMRX2 rx IB VSS VSS sg13_hv_nmos w=4u l=10u               ; 100 nA against the clamp
 
 * ADAPTIVE TAIL
 * The tail gets seven times the tap current, a loop gain of 0.7 at balance, so the tail climbs as INP nears INN.
@@ -82,16 +68,32 @@ XMF3 pboost pboost VDDA VDDA sg13_hv_pmos w=1u l=1u
 XMF4 tail pboost VDDA VDDA sg13_hv_pmos w=7u l=1u        ; 7x
 
 * GAIN STAGE
-XM5 x2 x1 VSS VSS sg13_hv_nmos w=2u l=1u
-XM6 x2s pbias VDDA VDDA sg13_hv_pmos w=8u l=15u          ; 200 nA, sets the trip 25 mV above the clamp
+* XM5 is cut off with run, so the preset never fights it while x1 is still high after the trip.
+XM5 x2 x1 x5s VSS sg13_hv_nmos w=6u l=1u
+XM5S x5s run VSS VSS sg13_hv_nmos w=2u l=0.45u
+XM6 x2s pbias VDDA VDDA sg13_hv_pmos w=8u l=20u          ; 200 nA
 XM6S x2 hold x2s VDDA sg13_hv_pmos w=2u l=0.4u
 XM6P x2 s2gh VDDA VDDA sg13_hv_pmos w=1u l=0.4u          ; x2 preset high until S2 is on
 
+* EDGE STAGES
+* Two current-starved inverters give the logic below a defined edge of about 1 V/ns.
+* Their current is capped by the sources, so no gate conducts more while x2 crosses slowly.
+XM7 x3p pbias VDDA VDDA sg13_hv_pmos w=10u l=0.5u        ; about 10 uA
+XM7A x3 x2 x3p VDDA sg13_hv_pmos w=2u l=0.4u
+XM7B x3 x2 x3n VSS sg13_hv_nmos w=1u l=0.45u
+XM8 x3n IB VSS VSS sg13_hv_nmos w=10u l=0.5u             ; about 10 uA
+XM9 x4p pbias VDDA VDDA sg13_hv_pmos w=10u l=0.5u
+XM9A x4 x3 x4p VDDA sg13_hv_pmos w=2u l=0.4u
+XM9B x4 x3 x4n VSS sg13_hv_nmos w=1u l=0.45u
+XM10 x4n IB VSS VSS sg13_hv_nmos w=10u l=0.5u
+
 * OUTPUTS
-XMO1 zc1 x2 VDDA VDDA sg13_hv_pmos w=3u l=0.4u
+* The pull-up of the NOR is fed from a 10 uA source to bound its crowbar current while x4 swings.
+XMO0 zc0 pbias VDDA VDDA sg13_hv_pmos w=10u l=0.5u        ; about 10 uA
+XMO1 zc1 x4 zc0 VDDA sg13_hv_pmos w=3u l=0.4u
 XMO2 zc2 enb zc1 VDDA sg13_hv_pmos w=3u l=0.4u
 XMO3 zcr s2gb zc2 VDDA sg13_hv_pmos w=3u l=0.4u
-XMO4 zcr x2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XMO4 zcr x4 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMO5 zcr enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMO6 zcr s2gb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
@@ -116,4 +118,6 @@ XCW1 x1 VSS cparasitic c=2f
 XCW2 x2 VSS cparasitic c=2f
 XCW3 tail VSS cparasitic c=3f
 XCW4 zcr VSS cparasitic c=2f
+XCW5 x3 VSS cparasitic c=2f
+XCW6 x4 VSS cparasitic c=2f
 .ends

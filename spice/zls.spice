@@ -1,22 +1,7 @@
-* ENABLE LEVEL SHIFTER
-.subckt merrin_zls_lvlup VDDA VDDD VSS A EN ENB
-XMI1 ab A VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMI2 ab A VDDD VDDD sg13_hv_pmos w=2u l=0.4u
-* Weak cross-coupled loads so the 1.08 V NMOS pull-downs win at ss_cold
-XML1 nb na VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-XML2 na nb VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-XML3 nb A VSS VSS sg13_hv_nmos w=2u l=0.45u
-XML4 na ab VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMB1 ENB na VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMB2 ENB na VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
-XMB3 EN nb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMB4 EN nb VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
-.ends
-
 .subckt merrin_zls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IB OUTA OUTB
 
 * ENABLE AND S2 GATE SENSE
-XLS VDDA VDDD VSS ZCD_EN en enb merrin_zls_lvlup
+XLS VDDA VDDD VSS ZCD_EN en enb merrin_lvlup
 XMS1 s2gb S2G VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMS2 s2gb S2G VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
@@ -25,18 +10,17 @@ XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
 XMB1 pbias IB VSS VSS sg13_hv_nmos w=2u l=10u           ; 50 nA, runs always
 * At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
 * start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
-XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=15u
-* The tail gates stay biased between off phases because 10 nA cannot recharge them within the 450 ns lead.
-XCB pbias VDDA cap_cmim w=20u l=20u
+XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=20u
+XCB pbias VDDA cap_cmim w=30u l=30u
 
-* FOLLOWER TAILS
-XMTA taila pbias VDDA VDDA sg13_hv_pmos w=20u l=5u       ; 150x the diode, 1.5 uA
-XMTB tailb pbias VDDA VDDA sg13_hv_pmos w=20u l=5u
+* FOLLOWER SOURCES
+XMTA taila pbias VDDA VDDA sg13_hv_pmos w=15u l=15u      ; 0.5 uA, 225 um2 for offset
+XMTB tailb pbias VDDA VDDA sg13_hv_pmos w=15u l=15u
 XMSA OUTA enb taila VDDA sg13_hv_pmos w=2u l=0.4u
 XMSB OUTB enb tailb VDDA sg13_hv_pmos w=2u l=0.4u
 
 * FOLLOWERS
-XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=20u l=10u        ; 200 um2 for offset
+XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=20u l=10u
 XMFB VSS gateb OUTB OUTB sg13_hv_pmos w=20u l=10u
 
 * OFFSET CURRENT
@@ -60,42 +44,42 @@ XMOB rsteer s2gb gateb VSS sg13_hv_nmos w=1u l=0.45u
 * S2's low-power half is w=13u l=0.45u. Sixteen w=0.5u l=0.45u devices in series make N = 416, so
 * T_d = N L / R_off is 28 ns for R_off = 3.25 MOhm, which centres the residual between V_out 1.0 and 3.0 V
 * against the comparator delay. Resize the stack with S2.
-XMR1 gatea S2G rep1 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR2 rep1 S2G rep2 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR3 rep2 S2G rep3 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR4 rep3 S2G rep4 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR5 rep4 S2G rep5 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR6 rep5 S2G rep6 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR7 rep6 S2G rep7 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR8 rep7 S2G rep8 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR9 rep8 S2G rep9 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR10 rep9 S2G rep10 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR11 rep10 S2G rep11 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR12 rep11 S2G rep12 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR13 rep12 S2G rep13 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR14 rep13 S2G rep14 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR15 rep14 S2G rep15 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMR16 rep15 S2G LX1 VSS sg13_hv_nmos w=0.5u l=0.45u
+XMR1 gatea S2G rep1 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR2 rep1 S2G rep2 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR3 rep2 S2G rep3 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR4 rep3 S2G rep4 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR5 rep4 S2G rep5 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR6 rep5 S2G rep6 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR7 rep6 S2G rep7 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR8 rep7 S2G rep8 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR9 rep8 S2G rep9 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR10 rep9 S2G rep10 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR11 rep10 S2G rep11 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR12 rep11 S2G rep12 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR13 rep12 S2G rep13 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR14 rep13 S2G rep14 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR15 rep14 S2G rep15 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMR16 rep15 S2G LX1 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRH gatea S2GH LX1 VSS sg13_hv_nmos w=0.3u l=0.7u        ; S2H over 830, T_d 65 ns for the slower trip at 8 Ohm
 XMH gatea s2gb VSS VSS sg13_hv_nmos w=0.6u l=4u          ; about 10 kOhm, sets the hold offset
 
 * MATCHING DUMMIES, GROUND SIDE
-XMRD1 gateb S2G repd1 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD2 repd1 S2G repd2 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD3 repd2 S2G repd3 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD4 repd3 S2G repd4 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD5 repd4 S2G repd5 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD6 repd5 S2G repd6 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD7 repd6 S2G repd7 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD8 repd7 S2G repd8 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD9 repd8 S2G repd9 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD10 repd9 S2G repd10 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD11 repd10 S2G repd11 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD12 repd11 S2G repd12 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD13 repd12 S2G repd13 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD14 repd13 S2G repd14 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD15 repd14 S2G repd15 VSS sg13_hv_nmos w=0.5u l=0.45u
-XMRD16 repd15 S2G VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMRD1 gateb S2G repd1 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD2 repd1 S2G repd2 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD3 repd2 S2G repd3 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD4 repd3 S2G repd4 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD5 repd4 S2G repd5 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD6 repd5 S2G repd6 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD7 repd6 S2G repd7 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD8 repd7 S2G repd8 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD9 repd8 S2G repd9 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD10 repd9 S2G repd10 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD11 repd10 S2G repd11 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD12 repd11 S2G repd12 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD13 repd12 S2G repd13 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD14 repd13 S2G repd14 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD15 repd14 S2G repd15 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRD16 repd15 S2G VSS VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRHD gateb S2GH VSS VSS sg13_hv_nmos w=0.3u l=0.7u
 XMHD gateb s2gb VSS VSS sg13_hv_nmos w=0.6u l=4u
 
