@@ -90,7 +90,7 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .meas tran loop_ns param='(ts2off-tcross)*1e9'
 .meas tran toff_ns param='(ts2off-toff)*1e9'
 * Lead of the input crossing over the current's zero, read from the ramp's own slope
-.meas tran icross find i(vil) at=tcross
+.meas tran icross find i(vil) when v(outa)=v(outb) rise=1 td={toff+tdead+10n}
 .meas tran lead_ns param='1e9*icross*220u/vout'
 
 * BIAS CURRENTS

@@ -7,10 +7,10 @@ XMS2 s2gb S2G VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
-XMB1 pbias IB VSS VSS sg13_hv_nmos w=2u l=10u           ; 50 nA, runs always
+XMB1 pbias IB VSS VSS sg13_hv_nmos w=1u l=10u           ; 25 nA, runs always
 * At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
 * start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
-XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=20u
+XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=20u
 XCB pbias VDDA cap_cmim w=30u l=30u
 
 * FOLLOWER SOURCES
