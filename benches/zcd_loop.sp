@@ -42,8 +42,8 @@ let vin_mv = 1000*(v(inp)-0.8)
 meas dc loop_gain find gain at=0.8
 meas dc trip_mv find vin_mv when v(xdut.x2)=1.0 fall=1
 meas dc loop_gain_trip find gain when v(xdut.x2)=1.0 fall=1
-meas dc tail_ua find itail at=0.8
-let tail_ua = 1e6*tail_ua
+meas dc itail_bal find itail at=0.8
+let tail_ua = 1e6*itail_bal
 print tail_ua
 .endc
 

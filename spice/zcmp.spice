@@ -30,7 +30,7 @@ XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=2u l=1u
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
 XMB1 pbias IB VSS VSS sg13_hv_nmos w=1u l=10u           ; 25 nA, runs always
 * At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
-* start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
+* start tripped up to 17% early at ff_hot. The line capacitor holds them through the edge at 25 nA.
 XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=20u
 XCB pbias VDDA cap_cmim w=20u l=20u
 

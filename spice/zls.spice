@@ -9,7 +9,7 @@ XMS2 s2gb S2G VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
 XMB1 pbias IB VSS VSS sg13_hv_nmos w=1u l=10u           ; 25 nA, runs always
 * At 10 nA the tail gates recovered from each enable edge over several periods, so the first cycles after a
-* start tripped up to 17% early at ff_hot. 50 nA settles them within one period.
+* start tripped up to 17% early at ff_hot. The line capacitor holds them through the edge at 25 nA.
 XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=20u
 XCB pbias VDDA cap_cmim w=30u l=30u
 
@@ -41,9 +41,9 @@ XMOA rsteer S2G gatea VSS sg13_hv_nmos w=1u l=0.45u
 XMOB rsteer s2gb gateb VSS sg13_hv_nmos w=1u l=0.45u
 
 * S2 REPLICA AND HOLD, LX1 SIDE
-* S2's low-power half is w=13u l=0.45u. Sixteen w=0.5u l=0.45u devices in series make N = 416, so
-* T_d = N L / R_off is 28 ns for R_off = 3.25 MOhm, which centres the residual between V_out 1.0 and 3.0 V
-* against the comparator delay. Resize the stack with S2.
+* S2's low-power half is w=13u l=0.45u. Sixteen w=0.35u l=0.45u devices in series make N = 594, so
+* T_d = N L / R_off is 40 ns for R_off = 3.25 MOhm. That covers the follower lag and the comparator delay
+* and centres the residual between V_out 1.0 and 3.0 V. Resize the stack with S2.
 XMR1 gatea S2G rep1 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR2 rep1 S2G rep2 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR3 rep2 S2G rep3 VSS sg13_hv_nmos w=0.35u l=0.45u
