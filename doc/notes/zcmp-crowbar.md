@@ -19,3 +19,7 @@ With the tail cut to 1 uA, the comparator still drew 560 to 600 nA mean from VDD
 - XMF4 has a series switch at its source, off while ZCD_EN is low.
 
 The mean VDDA current is now 211 to 219 nA at tt (same bench), against the 200 nA budget.
+
+## Edges into logic
+
+At tt and V_out 3.0 V (blk_zcd, no mismatch, commit 3e66740) x3 rises in 3.4 ns (10 to 90%), ZC in 1.3 ns and the VDDD copy ZCD in 0.23 ns. No gate that sees the slow x2 edge conducts more than its source's 20 uA. The whole converter was not run with this netlist, so the count of failed Newton solves at this edge is not known yet.
