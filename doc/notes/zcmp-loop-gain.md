@@ -25,7 +25,7 @@ benches/zcd_loop.sp holds the comparator alone, biased by merrin_bgr, with ZCD_E
 
 The gain stays below 0.76 in all 30 runs, so the loop cannot run away before the crossing. Its spread comes from the 1u/1u boost mirror devices.
 
-The same runs show the comparator's input offset at about 4.2 mV sigma, six times the 0.7 mV that the offset budget allows for the whole path. With the same bench at tt and 10 samples (netlists not committed), a 10 times wider load (25u/2u and 20u/2u) brought it to 2.9 mV, a pair four times larger to 2.7 mV, and larger clamp and gain-stage devices to 2.5 mV. The wider load added about 13 ns of delay at V_out 3.0 V and the larger gain-stage device about 80 ns, so none of them was kept.
+The same runs show the comparator's input offset at about 4.2 mV sigma, six times the 0.7 mV that the offset budget allows for the whole path. With the same bench at tt and 10 samples (netlists not committed), a 10 times wider load (25u/2u and 20u/2u) brought it to 2.9 mV, a pair four times larger to 2.7 mV, and larger clamp and gain-stage devices to 2.5 mV. The wider load with a weaker clamp (XMCL 1u/1u or 0.5u/1u), which moves the trip past balance, gave 2.7 and 2.6 mV. The wider load added about 13 ns of delay at V_out 3.0 V and the larger gain-stage device about 80 ns, so none of them was kept.
 
 We propose the gain as a project row on this bench, at every corner with 10 samples:
 
