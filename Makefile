@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton clean
+.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -33,6 +33,19 @@ signoff: seq
 # ON-TIME SWEEP
 ton:
 	signoff sim $(CONFIG) blk_ton --corner tt,ss_cold,ff_hot --at temp=-40,27,105 --at vdd=2.2,3.3,3.6 -j 2
+
+# ZERO-CURRENT CORE
+zcd-corners:
+	signoff sim $(CONFIG) blk_zcd --corner tt,ss_cold,ff_hot --at vout=1.0,3.0 --samples 10 -j 2
+
+zcd-loop:
+	signoff sim $(CONFIG) zcd_loop --corner tt,ss_cold,ff_hot --samples 10 -j 2
+
+zcd-replica:
+	signoff sim $(CONFIG) zcd_replica --corner tt,ss_cold,ff_hot --at vout=1.0,3.0 --samples 10 -j 2
+
+zcd-release:
+	signoff sim $(CONFIG) blk_zcd --corner tt,ss_cold,ff_hot --at vout=2.0 --at vin=0.3,0.4,0.5 -j 2
 
 # DESIGN REVIEW RUNS
 dr1: seq
