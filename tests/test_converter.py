@@ -264,6 +264,34 @@ def test_command_takes_the_preset_from_the_corner_parameter(tmp_path, monkeypatc
     assert "residual_pct = 10" in capsys.readouterr().out
 
 
+def test_residual_command_leaves_out_the_first_turn_offs(tmp_path, monkeypatch, capsys):
+    waves = triangle_waves(turn_off=99e-9)
+    late = (waves["time"] // 11e-6 >= 1) & (waves["time"] % 11e-6 > 440e-9)
+    waves["v(xdut.s2g)"] = np.where(late & (waves["time"] % 11e-6 > 440e-9 + 77e-9), 0.0, waves["v(xdut.s2g)"])
+    waves["v(vinr)"] = np.full_like(waves["time"], 0.5)
+    waves["v(vout)"] = np.full_like(waves["time"], 3.0)
+    write_raw(tmp_path / "zcd.raw", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["residual", "zcd.raw", "--vin", "0.5", "--vout", "3.0", "--skip", "1"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    values = [float(line.split("=")[1]) for line in printed if line.startswith("residual_pct")]
+    assert values == pytest.approx([30.0, 30.0], abs=0.3)
+    assert converter.main(["residual", "zcd.raw", "--vin", "0.5", "--vout", "3.0"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    values = [float(line.split("=")[1]) for line in printed if line.startswith("residual_pct")]
+    assert values == pytest.approx([10.0, 30.0, 30.0], abs=0.3)
+
+
+def test_residual_command_fails_when_nothing_is_left(tmp_path, monkeypatch, capsys):
+    waves = triangle_waves(turn_off=99e-9, cycles=1)
+    waves["v(vinr)"] = np.full_like(waves["time"], 0.5)
+    waves["v(vout)"] = np.full_like(waves["time"], 3.0)
+    write_raw(tmp_path / "zcd.raw", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main(["residual", "zcd.raw", "--vin", "0.5", "--vout", "3.0", "--skip", "1"]) == 1
+    assert "none left" in capsys.readouterr().err
+
+
 def test_suffixes_of_resistance():
     assert converter._number("25.25k") == pytest.approx(25250)
     assert converter._number("2273") == 2273

@@ -195,6 +195,7 @@ def main(argv=None):
     parser.add_argument("--vout", type=float, help="the storage capacitor's preset voltage, checked at the first point")
     parser.add_argument("--reservoir", type=_number, default=10e-9)
     parser.add_argument("--cycles", type=int, default=100, help="periods counted for the cycle figure")
+    parser.add_argument("--skip", type=int, default=0, help="turn-offs of S2 left out at the start of a residual run")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -214,7 +215,10 @@ def _measure(args, waves):
     for one in waves:
         check_presets(one, args.vin, float(vout))
     if args.measure == "residual":
-        return [f"residual_pct = {value:.6g}" for value in residuals(waves[0])]
+        found = residuals(waves[0])
+        if len(found) <= args.skip:
+            raise MeasureError(f"{len(found)} turn-offs of S2, none left after the first {args.skip}")
+        return [f"residual_pct = {value:.6g}" for value in found[args.skip:]]
     if args.rs is None:
         raise MeasureError("--rs is needed")
     if args.measure == "drift":
