@@ -7,10 +7,11 @@ Merrin zero-current residual at the 10 uW point, the second cycle from the opera
 * Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
 .option chgtol=1e-16
 .control
-* The first off phase after the operating point trips up to 5 points of peak away from the later ones,
-* because the comparator's bias lines have not yet been through an enable edge, so the script leaves it out.
+* In ten samples at tt the first off phase after the operating point tripped up to 5 points of peak away from
+* the second and third, which agreed within 0.1 point, so the script leaves the first out. The cause was not traced.
+* The oscillator starts near its low level, so the second trip falls within 16 us at the slowest corner.
 save i(vl) v(xdut.s2g) v(vinr) v(vout)
-tran 1n 13.5u 0 20n
+tran 1n 16.5u 0 20n
 set filetype=binary
 write zcd.raw
 .endc
