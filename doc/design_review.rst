@@ -78,3 +78,79 @@ DR-2, DR-4, DR-5, DR-8 and DR-9 are covered by rows of the sign-off run, and DR-
 - DR-5. The body-diode time is 1.4 to 1.5 ns a period at the lo point at tt, and 5 to 8 ns at the hi point, whose cause was not investigated.
 - DR-8. At tt, -40 C and 2.2 V, R_in moves by -1.0% against 27 C and 3.3 V. The slow corner's runs at 105 C and 2.2 V were not finished when this was written.
 - DR-9. At tt the lo point reaches 70.8% and the hi point 86.7%. The ss_cold runs of both stop with "timestep too small" in the reference's PNP at -40 C, so the slow corner has no figure yet.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was reviewed by reading its netlists and by short runs of its blocks and of the whole converter at points that no bench covered, and a second review of the plan worked six cases through it on paper. The findings and the state of each repair are below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - ref_start with the kit's mismatch at ss_cold: 7 of 30 samples never reach the bandgap state. The amplifier's offset sigma was 7.8 mV.
+     - fatal
+     - Amplifier pair and mirrors sized for 1.9 mV sigma, core mirrors 4u x 80u, and a detector that compares the 1x node with a replica of eight PNPs at a fifteenth of its current density and keeps pushing until both PNPs conduct.
+     - ref_startup (30 samples) and ref_stability (10 samples) at every corner, ``make dr10`` (fixed offset of +-6 mV at every corner).
+   * - DR-11
+     - HP low, V_in 1.3 V, VDRV 2.2 V: S1's low-power half is an NMOS source follower, and R_in rises 10 to 15%.
+     - serious
+     - A PMOS in the low-power half, driven from VIN, was designed and run in a block bench, but is not in this netlist (see the results).
+     - Not covered yet (pending row dr11_s1_pmos).
+   * - DR-12
+     - Off bits of the oscillator DAC leak 44 pA each at ff and 105 C, and f/code has an offset at low codes.
+     - serious
+     - A steered DAC and current-mode comparators were designed and run in the oscillator bench, but are not in this netlist (see the results).
+     - Not covered yet (pending row dr12_osc).
+   * - DR-13
+     - The on-time copy has no cascode, so ton moves 3.5% from 3.3 to 2.2 V.
+     - serious
+     - Cascoded NMOS copy from stacked receiving diodes, self-cascode PMOS copies, a ramp copy that never switches, and cascoded timing copies in the reference.
+     - rin_drift, the project rows ton_typ, ton_idle_low and ton_power, and ``make ton`` and ``make dr13``.
+   * - DR-14
+     - The ss_cold converter runs stop with "timestep too small", and CI took 6,850 of its 7,200 s.
+     - fatal
+     - Shorter drift and residual runs from a stiff source and from an operating point, 40 cycles at the 1 uW point, and the edge repairs of DR-15. The converter runs at ss_cold still stop (see the results).
+     - Every converter row, and the CPU table of the README.
+   * - DR-15
+     - Every "timestep too small" starts with one failed Newton solve at a comparator-to-logic edge.
+     - serious
+     - The S5 delay lost its feedback loop. The on-time and zero-current comparators drive logic through stages of defined current with no feedback. The oscillator's edges are not repaired in this netlist.
+     - Every converter row at every corner.
+   * - Case 1
+     - Hi point at V_out 0.5 V: the off phase needs up to 1.14 us, the clock cuts it with current flowing, and S5 burns the rest.
+     - serious
+     - A sequencer in which the off phase always runs to zero current was designed and run, but is not in this netlist.
+     - Not covered yet (pending row dr3_missed_trip).
+   * - Case 2
+     - A reference stuck in its low-current state passes the start-up row.
+     - serious
+     - As DR-10. ref_start prints 1000 us unless both PNPs carry at least 4% of the output current at 1 ms.
+     - ref_startup.
+   * - Case 3
+     - With VDRV 2.2 V and V_out 3.0 V, S5's PMOS is 0.8 V forward into its well on VDRV.
+     - serious
+     - S5P's well and gate-off level come from the higher of VDRV and VOUT, through a cross-coupled selector and a level shifter.
+     - Not run at that point in this netlist (pending row case3_s5_rail).
+   * - Case 4
+     - Three FCODE bits are never set in any bench.
+     - serious
+     - An oscillator bench that sets every bit alone was written with the reworked oscillator.
+     - Not covered in this netlist (pending row dr12_osc).
+   * - Case 5
+     - The S2 replica, shifted down with the ground branch, cannot track S2 over VDRV.
+     - serious
+     - The replica sits between LX1 and the follower's gate, near VSS, with a matched dummy in the ground branch.
+     - ``make zcd-replica``.
+   * - Case 6
+     - zc released while the comparator still sits in its tripped state, so S2 opens at full current.
+     - serious
+     - x2 is preset high, the gain stage is cut by the run signal and x1 is held by the blanking sink, so the stage starts every off phase from reset.
+     - ``make zcd-release``.
+

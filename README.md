@@ -2,7 +2,7 @@
 
 Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and presents a fixed input resistance R_in = 2L/(ton^2 f) to the rectifier, set by the frequency code alone, while it charges a 10 uF storage capacitor between 0.5 and 3.0 V. Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
-This is the first cut at transistor level. Every block works and the whole converter charges the storage capacitor at both operating points, but nothing is drawn yet and several figures are still open (see the results below and `signoff/pending`).
+The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, and the power stage's S5 got its own rail. Nothing is drawn yet, the converter still stops at the slow corner, and several figures are open (see the results below and `signoff/pending`).
 
 ```
  VIN ──S1──┬── LX1 ──L── LX2 ──┬──S4── VOUT        S5 damps L while idle
@@ -16,22 +16,22 @@ This is the first cut at transistor level. Every block works and the whole conve
 
 ## Results
 
-All figures below are from the schematics (no block is drawn yet). A figure names the run that made it: `sim` is `signoff sim` on the bench at the points given, and the sign-off run of `.ci/run` is named where it gave the figure. Unless a row says otherwise, both ran the benches, circuits and settings of this commit.
+Every figure is from the schematics (no block is drawn yet) and names the run that made it. `sim` is `signoff sim` on the bench at the points given, with the circuits and settings of this commit unless the row says otherwise; "first cut" marks a figure of the earlier netlist that this commit has not yet reproduced.
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| eff_hi | at least 70% | 86.7% | tt | the sign-off deck of conv_hi at tt, run by ngspice alone (100 cycles, window of 71 periods) |
-| eff_hi | at least 70% | 83.4% | ff_hot | sim, conv_hi at ff_hot (window of 125 periods; R_in there is 2587 Ohm, which the passives move by design) |
-| eff_hi | at least 70% | no figure | ss_cold | sign-off run of .ci/run, stopped before its end; the run stops at 22.9 us with "timestep too small" in the reference's PNP at -40 C |
-| function_typ | 2045 to 2500 Ohm | 2143 Ohm | tt | the same conv_hi run |
-| eff_lo | at least 55% | 70.8% | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set (window of 118 periods) |
-| eff_lo, function_corners | at least 55%, 100 cycles | no figure | ss_cold | sign-off run of .ci/run, stopped before its end; the run stops at 305 us with "timestep too small" in the reference's PNP at -40 C |
-| function_corners | 100 cycles | 100 | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set |
-| ctrl_power | at most 4.2 uW | 6.49 uW | tt | sim, conv_lo at tt with gmin at the default 1e-12, before the 1e-11 now set |
-| rin_drift | -8% to +8% | -4.3% to +6.2% | 16 of the 27 points (tt, ss_cold, ff_hot by temperature and supply) | sim, rin row; four ff_hot points (-40 C at every supply, 27 C at 3.6 V) stop with "timestep too small", seven had not finished when this was written |
-| zcd_residual | -10% to +15% | -9.7% to +17.8% | every corner, V_out 1.0 and 3.0 V, ten mismatch samples each (56 of 60 runs gave figures) | sim, zcd row at all its points; worst +17.8% at ff_hot and 3.0 V, +16.8% at ss_cold and 3.0 V, +14.0% at tt and 3.0 V |
-| ref_startup | at most 200 us | 103.7 us | worst of tt, ss_cold, ff_hot (71.8 to 103.7 us) | sim, ref_start at every corner |
-| ref_stability | at least 55 deg | 62.2 deg | worst of tt, ss_cold, ff_hot (62.2 to 81.1 deg) | sim, ref_loop at every corner |
+| function_typ | 2045 to 2500 Ohm | see the sign-off run | tt | the sign-off run of `.ci/run` on this commit |
+| eff_hi | at least 70% | see the sign-off run | tt | the sign-off run of `.ci/run` on this commit; 86.7% on the first cut |
+| eff_hi | at least 70% | no figure | ss_cold | sim, conv_hi at ss_cold: no operating point ("timestep too small" at the initial time point) |
+| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure in the sign-off run | all | a 100-cycle run takes longer than its 80-minute limit; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
+| ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | block benches ref_start, blk_ton, blk_zcd |
+| rin_drift | -8% to +8% | +0.15% to +2.74% | tt at -40 C/2.2 V, 27 C/2.2 V, 27 C/3.6 V, 105 C/2.2 V | sim, rin, with this on-time block and the first-cut reference, oscillator, level shifter and comparator |
+| zcd_residual | -10% to +15% | -17.7% to +4.9% | tt, V_out 1.0 and 3.0 V, ten samples | sim, zcd (second cycle from the operating point); one sample at 1.0 V failed its operating point |
+| ref_startup | at most 200 us | 96.8 to 138.5 us | every corner, 30 samples each | sim, ref_start |
+| ref_stability | at least 55 deg | 62.5 to 83.9 deg | every corner, 30 samples each | sim, ref_loop |
+| zcmp_loop_gain (project) | at most 0.9 | 0.43 to 0.75 | every corner, 10 samples each | sim, zcd_loop |
+| ton_typ (project) | 418 to 462 ns | 439.3 ns (1 MHz), 440.4 ns (90 kHz) | tt | sim, blk_ton |
+| ton drift with VDDA | | -0.45% at most from 2.2 to 3.6 V | every corner and temperature | sim, blk_ton (`make ton`) |
 | eff_1u (stretch) | at least 40% | not yet run to the end | tt | |
 | model_agreement, model_charge | | not built | | |
 | seq_bench, seq_reset, seq_routed, seq_slack | | not built | | |
@@ -44,6 +44,7 @@ All figures below are from the schematics (no block is drawn yet). A figure name
 | oscillator | merrin_osc | spice/osc.spice | VDDA, output at VDDD |
 | on-time | merrin_ton | spice/ton.spice | VDDA, output at VDDD |
 | level shifter | merrin_zls | spice/zls.spice | VDDA, VOUT |
+| enable level shifter | merrin_lvlup | spice/lvlup.spice, used by merrin_zls and merrin_zcmp | VDDD in, VDDA out |
 | zero-current comparator | merrin_zcmp | spice/zcmp.spice | VDDA, outputs at VDDA and VDDD |
 | power stage | merrin_psw | spice/psw.spice | VDRV, VOUT |
 | sequencer | merrin_seq | rtl/merrin_seq.sv, built to build/seq/merrin_seq.spice | VDDD |
@@ -68,7 +69,7 @@ The sequencer netlist is generated by `make seq` (Yosys with `syn/merrin_seq.tcl
 
 ### Zero-current detection
 
-During the off phase LX1 sits at -I_L R_on(S2). The level shifter lifts LX1 and the Kelvin ground with two matched PMOS followers (1.5 uA each, biased only while zcd_en is high) and adds V_off = I_off R_rep to the LX1 side, where I_off = VOUT/R_off (3.25 MOhm of rppd) and R_rep is a replica of S2 scaled down by N = 416. The trip therefore leads the zero crossing by T_d = N L / R_off (28 ns), which follows S2 over temperature and gate drive and covers the loop delay. A second replica, of the high-power half, acts while HP is high. The follower's gate is held at ground until S2's gate is high, so the dead-time dip of LX1 never reaches it. The comparator's tail current rises as its input difference nears zero, and its output is latched from the first trip in an off phase until zcd_en falls.
+During the off phase LX1 sits at -I_L R_on(S2). The level shifter lifts LX1 and the Kelvin ground with two matched PMOS followers (0.5 uA each, 200 um2 each, biased only while zcd_en is high) and adds V_off = I_off R_rep to the LX1 side, where I_off = VOUT/R_off (3.25 MOhm of rppd) and R_rep is a replica of S2 scaled down by N = 594. The trip therefore leads the zero crossing by T_d = N L / R_off (about 40 ns), which follows S2 over temperature and gate drive and covers the loop delay. A second replica, of the high-power half, acts while HP is high. The follower's gate is held at ground until S2's gate is high, so the dead-time dip of LX1 never reaches it. The comparator's tail current rises as its input difference nears zero (loop gain at balance 0.43 to 0.75), and its output reaches the latch through stages of defined current, with no feedback on any node that drives logic. ZC is latched from the first trip in an off phase until zcd_en falls.
 
 ## Set-up and use
 
@@ -85,35 +86,39 @@ Two commands do all the work:
 
 Each bench is a plain ngspice deck under `benches/`. The converter decks share `benches/rig.spice`, which holds the rectifier (a Thevenin source at 2 V_in with R_s equal to the target R_in and its 10 nF reservoir), the 220 uH inductor with 21.1 Ohm, the 10 uF storage capacitor (both capacitors preset), the supplies from `{vdd}` and `{vddd}`, and the control inputs through 1 kOhm. The efficiency, R_in, control power, cycle count, body-diode time and zero-current residual are computed from the raw files by `python/merrin/converter.py`, which the benches run as their post script.
 
-| bench | deck | prints | rows | CPU time of one run |
-|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 13.5 min (tt, alone on a loaded machine) |
-| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | about 20 min (tt) |
-| conv_1u | benches/conv_1u.sp | eff_pct and the rest as conv_lo | eff_1u (stretch) | over 29 min, not yet seen to finish; its time-out is 45 min, so the stretch row may stay without a figure |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 4.5 min for both runs (tt, 27 C, 3.3 V, three simulations at once) |
-| zcd | benches/zcd.sp | residual_pct once per period, three periods | zcd_residual | about 1 min |
-| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, ivdda_na | ref_startup | 1 s |
-| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db | ref_stability | under 1 s |
-| blk_zcd, no_trip, supply_order | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7) | under 2 min each |
+| bench | deck | prints | rows | runs | CPU time of one run |
+|---|---|---|---|---|---|
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | over 52 min at tt |
+| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | over 80 min (time-out); a five-period run took 292 s at tt |
+| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | not yet seen to finish; time-out 45 min |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | about 8 min (two runs of 8.3 us from a stiff source) |
+| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | about 2.2 min for the earlier 24 us run, now 16.5 us |
+| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 90 | about 1.5 s |
+| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 30 | about 1 s |
+| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | under a minute |
+| zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 30 | a few seconds |
+| blk_zcd, zcd_replica, ref_offset, ref_out, no_trip, supply_order | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton) | | under 2 min each |
 
-A five-cycle run of the whole converter at tt was timed before the benches were written: 7 us of the hi point took 57 s, and 40 us of the lo point (3.5 periods) took 96 s with 1 ns steps and 55 s with 20 ns steps in idle stretches. The plan's CPU table had budgeted 3 min for conv_hi and 8 min for conv_lo, so the measured times are four to five times the budget. Each hi-point period needs about 3,000 time points, most of them at the four switching edges of the period.
+The CPU times were taken with six to nine simulations at once on 8 cores, which slows each one by about half. A hi-point period costs about 2,800 time points and a lo-point period about 3,500, most of them at the switching edges, where reltol 1e-4 sets the step.
 
-No whole `.ci/run` has finished yet. Partial runs on 8 cores, stopped before their end, put it at 90 to 110 minutes, against an aim of 60 minutes. With eight simulations at once each one runs at about half the speed it has alone. The hi-point decks, the 27 drift runs and the 60 residual runs dominate.
+The whole sign-off run is far over its budget of 150 CPU minutes, and it is held under CI's 120 minutes by the time-outs of the converter decks (100 minutes for conv_hi, 80 for conv_lo). The time of the last `.ci/run` is given below the results when it has finished.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
 ### Simulator settings
 
-Every run uses Gear integration with reltol 1e-4, a charge tolerance of 1e-16 and 100 iterations a time point, which let the lo-point runs take 20 ns steps in idle stretches without stopping on "timestep too small". A 100 GOhm shunt from every node to ground (rshunt) lets the operating point of the whole converter converge. It adds at most a few nA to the supplies. The converter benches set the oscillator's direction latch for the operating point (see `doc/notes/converter-operating-point.md`).
+Every run uses Gear integration with reltol 1e-4, a charge tolerance of 1e-16 and 100 iterations a time point, which let the lo-point runs take 20 ns steps in idle stretches. A 100 GOhm shunt from every node to ground (rshunt) lets the operating point of the whole converter converge. It adds at most a few nA to the supplies, and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line (see the note on on-time drift). The converter benches set the oscillator's direction latch for the operating point (see the note on the converter's operating point), and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+
+ngspice restarts a failed Newton solve from the failed iterate, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names. Reltol 1e-3 and 20 ns steps at the hi point still stop within 2 us at the oscillator's and on-time comparator's edges, so the settings above stay.
 
 ## What is checked and what is not
 
-- Kind models does not check that the corners are there, that the blocks are transistors, or that a figure comes from a simulation. The corners are the three locked ones (tt, ss_cold, ff_hot, with the kit's wcs and bcs passive corners at the extremes). Every bench includes `spice/merrin.spice` or a block file, and the sign-off tool replaces every listed cell with its schematic and loads the kit's device models. The post script reads only the raw file that ngspice wrote in the same run.
-- Nothing is drawn yet, so zcd_residual is judged on the schematics of the level shifter and comparator.
+- Kind models does not check that the corners are there, that the blocks are transistors, or that a figure comes from a simulation. The corners are the three locked ones (tt, ss_cold, ff_hot, with the kit's wcs and bcs passive corners at the extremes). Every bench includes `spice/merrin.spice` or a block file, and the sign-off tool replaces every listed cell with its schematic and loads the kit's device models. The post script reads only the raw file that ngspice wrote in the same run, and checks the presets at its first point.
+- Nothing is drawn yet, so zcd_residual is judged on the schematics of the level shifter and comparator, and zcd_block (the drawn core's own configuration) has no bench yet.
 - The model, the sequencer's own benches and flow, and the planted faults are not built yet. They stand on the pending list.
-- The design-review runs (`make dr1`, `make dr3`, `make dr7`) are not run in CI. Their results are in `doc/design_review.rst`.
+- The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings DR-1 to DR-9, their fixes and the runs that cover them.
+- `doc/design_review.rst`: the review findings DR-1 to DR-15 and the six cases of the second review, their fixes and the runs that cover them.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
