@@ -154,3 +154,29 @@ The first cut was reviewed by reading its netlists and by short runs of its bloc
      - x2 is preset high, the gain stage is cut by the run signal and x1 is held by the blanking sink, so the stage starts every off phase from reset.
      - ``make zcd-release``.
 
+Results for the first cut's findings
+------------------------------------
+
+These runs were made with ``signoff sim`` on the schematics. Where a run used a netlist other than this commit's, the line says so.
+
+DR-10 and case 2
+   ref_start with 30 samples and ref_loop with 30 samples at every corner: start-up 96.8 to 138.5 us, every sample in the bandgap state, phase margin 62.5 to 83.9 deg, amplifier offset sigma 1.89 to 1.92 mV. ``make dr10`` with a fixed offset of +6 and -6 mV (about 3 sigma) reached the bandgap state at every corner in 93.4 to 154.2 us. The reference draws 487 nA at tt, against 280 nA in the budget.
+
+DR-13
+   ``make ton`` over the three corners at -40, 27 and 105 C and 2.2, 3.3 and 3.6 V (27 runs, on the on-time block's own branch with the first-cut reference): ton moves by at most -0.45% from 2.2 to 3.6 V at any temperature, and by -1.24% to +2.06% over temperature. ``make dr13`` gives 0.28% for the timing copies of the reference from 2.2 to 3.6 V, into the on-time block's stacked receiving diodes. The comparator delay is about 72 ns at tt, steady within 1.2 ns at each corner, against the 5 ns that the drift budget assumed.
+
+DR-15
+   Saving every node up to a stop and reading the last accepted points shows where each stop began. On this netlist the hi point at tt ran eight periods and the lo point 5.3 periods at reltol 1e-4 through every edge. With reltol 1e-3, or with 20 ns steps at the hi point, both stop within 2 us at the oscillator's low comparator, whose VDDA-level output drives an HV inverter on VDDD (pending row dr15_osc_edges). Two repairs that added positive feedback around a node that drives logic, one in the zero-current comparator and one in the on-time block, made the converter stop at the first trip, and both were removed (see their notes).
+
+DR-14
+   conv_hi at ss_cold finds no operating point, and the lo point at ss_cold was not run to its end on this netlist. The sign-off run's time is in the README.
+
+Case 5
+   ``make zcd-replica`` at every corner with 10 samples: the replica ratio N is 596 to 652 against 594 drawn, within 3% of its tt value at VDRV 2.2 and 3.6 V, and T_d is 39.7 to 48.3 ns, mostly following R_off's passive corner.
+
+Case 6
+   ``make zcd-release`` at V_out 2.0 V and V_in 0.2 to 0.5 V at every corner, without mismatch: no early trip. The comparator needs 40 to 50 ns from release, so at low V_in the trip comes late instead (-37% of peak at V_in 0.2 V, tt).
+
+DR-11, DR-12, case 1, case 3 and case 4
+   Repairs were designed and run on branches of their own (a PMOS in S1's low-power half driven from VIN, a steered oscillator DAC with current-mode comparators, a sequencer whose off phase runs to zero current with a backup on LX1), but none passed its converter runs, so none is in this netlist. Their figures are in the pending list.
+
