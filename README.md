@@ -20,8 +20,8 @@ Every figure is from the schematics (no block is drawn yet) and names the run th
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| function_typ | 2045 to 2500 Ohm | see the sign-off run | tt | the sign-off run of `.ci/run` on this commit |
-| eff_hi | at least 70% | see the sign-off run | tt | the sign-off run of `.ci/run` on this commit; 86.7% on the first cut |
+| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | sim, conv_hi at tt (window of 89 periods) |
+| eff_hi | at least 70% | 85.9% | tt | sim, conv_hi at tt, the same run (VDRV 35.1 pJ a period, body diodes under 1 ns a period) |
 | eff_hi | at least 70% | no figure | ss_cold | sim, conv_hi at ss_cold: no operating point ("timestep too small" at the initial time point) |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure in the sign-off run | all | a 100-cycle run takes longer than its 80-minute limit; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | block benches ref_start, blk_ton, blk_zcd |
@@ -88,7 +88,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 | bench | deck | prints | rows | runs | CPU time of one run |
 |---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | over 52 min at tt |
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | about 57 min at tt |
 | conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | over 80 min (time-out); a five-period run took 292 s at tt |
 | conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | not yet seen to finish; time-out 45 min |
 | rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | about 8 min (two runs of 8.3 us from a stiff source) |

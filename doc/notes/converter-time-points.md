@@ -1,0 +1,26 @@
+# Time points and stops of the whole converter
+
+The cost of a converter run is its number of time points, because device evaluation takes most of the CPU. We counted the accepted points in each clock period of the raw files.
+
+| run | netlist | points a period | CPU |
+|---|---|---|---|
+| 10 uW point, tt, 60 us (5.3 periods) | first cut | 3,800 (20,226 in all) | 281 s |
+| 10 uW point, tt, 60 us | S5 delay without its feedback loop | 3,476 to 3,542 | 302 s |
+| 10 uW point, tt, 60 us | reworked reference, on-time block and zero-current core | 20,985 in all | 292 s |
+| 0.74 mW point, tt, 9 us (8 periods) | S5 delay without its feedback loop | 2,821 to 2,833 | 248 s |
+| 0.74 mW point, tt, 108 us (conv_hi, 100 periods) | this commit | 2,859 to 2,869 | about 57 min |
+
+All were run with six to nine simulations at once on 8 cores, reltol 1e-4, and steps of at most 20 ns (lo) and 0.5 ns (hi). At the hi point 2,000 of the points a period are set by the 0.5 ns cap alone. None of the circuit repairs moved the count by more than a few percent, which agrees with the review's finding that reltol 1e-4 over the gate transitions of each edge sets it.
+
+## Why every failed solve ends the run
+
+A stop with "timestep too small" began, in every case we traced, with one Newton solve that failed at an edge. We traced them by rerunning to the stop with every node saved from shortly before it (`save all` and a start time on the tran line) and reading which nodes moved in the last accepted points. ngspice does not restore the last accepted solution after a failed solve. It cuts the step by eight and starts again from the failed iterate, and its own device models recover from that because they predict their junction voltages from their state history. The kit's PSP models are OSDI devices, which take their voltages from the failed iterate and apply no voltage limiting, so every retry fails down to steps of 1e-20 s. The element that the message names is only the last to fail.
+
+The stops we traced on the way:
+
+- the oscillator's low comparator, whose VDDA-level output drives an HV inverter on VDDD (lo point at reltol 1e-3 at 1.9 us, hi point with 20 ns steps at 1.1 us, tt)
+- the on-time comparator's trip, on its reworked netlist, at reltol 1e-3 (lo point, 2.6 us) and with 20 ns steps (hi point, 1.7 us)
+- the zero-current comparator's output latch at the first trip of the hi point at tt, reltol 1e-4, 0.5 ns steps, both with an added feedback device and with the first-cut output stage under the reworked reference and on-time block; the reworked comparator, which reaches its latch through stages of defined current, removed it
+- the reworked oscillator's direction latch at the lo point at ss_cold (31.2 us), which is why that oscillator is not in this netlist
+
+Reltol 1e-3 and larger steps therefore stay out until the oscillator's edges are repaired.
