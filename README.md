@@ -25,7 +25,7 @@ Every figure is from the schematics (no block is drawn yet) and names the run th
 | eff_hi | at least 70% | no figure | ss_cold | sim, conv_hi at ss_cold: no operating point ("timestep too small" at the initial time point) |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure in the sign-off run | all | a 100-cycle run takes longer than its 80-minute limit; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | block benches ref_start, blk_ton, blk_zcd |
-| rin_drift | -8% to +8% | +0.15% to +2.74% | tt at -40 C/2.2 V, 27 C/2.2 V, 27 C/3.6 V, 105 C/2.2 V | sim, rin, with this on-time block and the first-cut reference, oscillator, level shifter and comparator |
+| rin_drift | -8% to +8% | -0.81% to +3.40% | 20 of the 27 points seen: every tt and ss_cold point but two, and ff_hot at -40 C, 2.2 and 3.3 V | the sign-off run of `.ci/run` on commit eb97c0b; tt at -40 C and 3.6 V and ff_hot at -40 C and 3.6 V stop with "timestep too small" near 1 us, ss_cold at -40 C and 2.2 V finds no operating point |
 | zcd_residual | -10% to +15% | -17.7% to +4.9% | tt, V_out 1.0 and 3.0 V, ten samples | sim, zcd (second cycle from the operating point); one sample at 1.0 V failed its operating point |
 | ref_startup | at most 200 us | 96.8 to 138.5 us | every corner, 30 samples each | sim, ref_start |
 | ref_stability | at least 55 deg | 62.5 to 83.9 deg | every corner, 30 samples each | sim, ref_loop |
