@@ -20,8 +20,9 @@ Every figure is from the schematics (no block is drawn yet) and names the run th
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | sim, conv_hi at tt (window of 89 periods) |
+| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | sim, conv_hi at tt (window of 89 periods), and the same figure in the sign-off run of `.ci/run` on commit eb97c0b |
 | eff_hi | at least 70% | 85.9% | tt | sim, conv_hi at tt, the same run (VDRV 35.1 pJ a period, body diodes under 1 ns a period) |
+| eff_hi | at least 70% | 82.9% (R_in 2867 Ohm, which the fast passives move by design) | ff_hot | the sign-off run of `.ci/run` on commit eb97c0b |
 | eff_hi | at least 70% | no figure | ss_cold | sim, conv_hi at ss_cold: no operating point ("timestep too small" at the initial time point) |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure in the sign-off run | all | a 100-cycle run takes longer than its 80-minute limit; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | block benches ref_start, blk_ton, blk_zcd |
