@@ -63,8 +63,6 @@ def clock_edges(waves, name):
 
 def check_presets(waves, vin, vout, tolerance=0.01):
     for name, expected in (("v(vinr)", vin), ("v(vout)", vout)):
-        if expected is None:
-            continue
         start = float(vector(waves, name)[0])
         if abs(start - expected) > tolerance * abs(expected):
             raise MeasureError(f"{name} starts at {start:.4g} V, not at its preset {expected:.4g} V, so the operating point failed")
