@@ -1,0 +1,89 @@
+merrin zero-current core, drawn cells on the inductor's own ramp
+.param vdd=3.3 vddd=1.2
+.param vout=3.0 vin=0.5
+.param tstart=50n ton=440n tdead=5n tenable=750n tperiod=11.1u
+.param toff={tstart+450n}
+.param twindow={tenable+300n}
+.option method=gear reltol=1e-4
+
+.include ../spice/bgr.spice
+.include ../spice/lvlup.spice
+.include ../spice/zls.spice
+.include ../spice/zcmp.spice
+
+* SUPPLIES
+VDDZ vdda_zls 0 {vdd}
+VDDC vdda_zcmp 0 {vdd}
+VDRV vdrv 0 {vdd}
+VDDD vddd 0 {vddd}
+VDDB vdda_bgr 0 {vdd}
+VOUT vout 0 {vout}
+VIN vin 0 {vin}
+
+* BIAS
+* The reference has its own supply so that each block's VDDA current is read alone.
+XBGR vdda_bgr 0 vref gbias gbias ibosc ibton ibz ibc ibpsw merrin_bgr
+VIBZ ibz ib_zls 0
+VIBC ibc ib_zcmp 0
+XDOSC ibosc ibosc 0 0 sg13_hv_nmos w=2u l=10u
+XDTON ibton ibton 0 0 sg13_hv_nmos w=2u l=10u
+XDPSW ibpsw ibpsw 0 0 sg13_hv_nmos w=2u l=10u
+XCW1 ib_zls 0 cparasitic c=15f
+XCW2 ib_zcmp 0 cparasitic c=15f
+XCW3 vref 0 cparasitic c=20f
+
+* ENABLE AND PHASES
+VEN en_src 0 pulse(0 {vddd} {tstart} 2n 2n {tenable} 1)
+REN en_src zcd_en 1k
+VON on_src 0 pulse(0 {vdd} {tstart+10n} 1n 1n {ton-2n} 1)
+* S4 sees the full VDD gate drive at every V_out, as the ideal switch did.
+VS4 s4_gate 0 pulse({vout-vdd} {vout} {tstart+10n} 1n 1n {ton-2n} 1)
+VOFFN offn_src 0 pulse({vdd} 0 {toff+tdead} 2n 2n 1 1)
+ROFFN offn_src offn 1k
+
+* POWER STAGE
+* Kit switches driven straight from the bench stand in for the power stage's S1, S3 and S4.
+* S2 is the power stage's low-power half, which the replica is scaled from.
+XS1 lx1 on_src vin 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XS3 lx2 on_src 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XS4 lx2 s4_gate vout vout sg13_hv_pmos w=300u l=0.45u ng=30
+L1 lx1 lxm 220u
+RL lxm lxi 21.1
+VIL lxi lx2 0
+XS2 lx1 s2g 0 0 sg13_hv_nmos w=13u l=0.45u ng=2
+CLX1 lx1 0 1p
+CLX2 lx2 0 1p
+XS5 lx1 q lx2 0 sg13_hv_nmos w=5u l=0.45u
+
+* S2 TURN-OFF LATCH AND DRIVER
+XL1 q offn qb vdrv 0 merrin_bench_nor
+XL2 qb zc q vdrv 0 merrin_bench_nor
+XL3 gd q offn vdrv 0 merrin_bench_nor
+RG gd s2g 1k
+
+.subckt merrin_bench_nor y a b vdd vss
+XP1 m a vdd vdd sg13_hv_pmos w=8u l=0.4u
+XP2 y b m vdd sg13_hv_pmos w=8u l=0.4u
+XN1 y a vss vss sg13_hv_nmos w=2u l=0.45u
+XN2 y b vss vss sg13_hv_nmos w=2u l=0.45u
+.ends
+
+* BLOCKS UNDER TEST
+XZLS vdda_zls vddd 0 vout lx1 s2g 0 zcd_en ib_zls outa outb merrin_zls
+XZCMP vdda_zcmp vddd 0 outa outb zcd_en s2g ib_zcmp zc zcd merrin_zcmp
+
+* LOADS
+CZC zc 0 20f
+XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
+XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
+
+.tran 0.1n {toff+300n}
+
+* FIGURES
+.meas tran ipk max i(vil) from={toff-20n} to={toff+5n}
+.meas tran tcross when v(outa)=v(outb) rise=1 td={toff+tdead+10n}
+.meas tran ts2off when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
+.meas tran ires find i(vil) when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
+.meas tran residual_pct param='100*ires/ipk'
+
+.end
