@@ -138,16 +138,9 @@ XG16 h_b h VDRV VSS merrin_psw_inv wn=3u wp=6u
 XG17 h h_bb VDRV VSS merrin_psw_inv wn=3u wp=6u
 XG18 h_bb g13h VDRV VSS merrin_psw_inv wn=10u wp=20u $ 0.85 pF of S1H and S3H
 XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
-
-* S1 LOW-POWER PMOS DRIVER
-* The driver runs from VIN, so the gate swing costs C V_in^2 from the input rather than C VDRV^2 from VDRV.
-* At the 10 uW point the PMOS is off anyway, and it only has to conduct near V_in 1.3 V, where the pull-up is strong.
-XMLN g1pl s13 VSS VSS sg13_hv_nmos w=6u l=0.45u
-XMLP g1pl s13 VIN VIN sg13_hv_pmos w=20u l=0.45u
 XCW14 g13 VSS cparasitic c=15f
 XCW15 g13h VSS cparasitic c=15f
 XCW16 g1p VSS cparasitic c=15f
-XCW18 g1pl VSS cparasitic c=10f
 
 * S5 DELAY
 * S5 closes about 30 ns after both phases end. The ramp on delay is set by
@@ -184,7 +177,6 @@ XCW17 g5p VSS cparasitic c=3f
 XS1 VIN g13 LX1 VSS sg13_hv_nmos w=150u l=0.45u ng=30   $ 11 Ohm at lo, tt
 XS1H VIN g13h LX1 VSS sg13_hv_nmos w=180u l=0.45u ng=36
 XS1P LX1 g1p VIN VIN sg13_hv_pmos w=400u l=0.45u ng=80  $ carries S1 at VDRV 2.2 V and V_in 1.3 V
-XS1PL LX1 g1pl VIN VIN sg13_hv_pmos w=300u l=0.45u ng=60 $ 55 Ohm at V_in 1.3 V, so S1 is no source follower with HP low
 XS2 LX1 S2G VSS VSS sg13_hv_nmos w=13u l=0.45u ng=2     $ 100 Ohm minimum for the zero-current signal
 XS2H LX1 S2GH VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
