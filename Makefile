@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: gds psw-s1 psw-fast-low-supply all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -65,3 +65,14 @@ dr13:
 
 clean:
 	rm -rf build
+
+# POWER STAGE
+psw-s1:
+	signoff sim $(CONFIG) psw_s1 --corner tt,ss_cold,ff_hot --at vdd=2.2,3.3 -j 2
+
+psw-fast-low-supply: seq
+	signoff sim $(CONFIG) psw_lo --corner ff_hot --at vdd=2.2 --at vout=3.0 --at periods=3
+
+# ZERO-CURRENT CORE LAYOUT
+gds:
+	$(PYTHON_EXE) layout/zcd.py merrin_zls merrin_zcmp

@@ -115,9 +115,9 @@ ngspice restarts a failed Newton solve from the failed iterate, and the kit's PS
 ## What is checked and what is not
 
 - Kind models does not check that the corners are there, that the blocks are transistors, or that a figure comes from a simulation. The corners are the three locked ones (tt, ss_cold, ff_hot, with the kit's wcs and bcs passive corners at the extremes). Every bench includes `spice/merrin.spice` or a block file, and the sign-off tool replaces every listed cell with its schematic and loads the kit's device models. The post script reads only the raw file that ngspice wrote in the same run, and checks the presets at its first point.
-- Nothing is drawn yet, so zcd_residual is judged on the schematics of the level shifter and comparator, and zcd_block (the drawn core's own configuration) has no bench yet.
+- The level shifter and comparator are drawn by `layout/zcd.py` (`make gds`, which writes build/gds/) and configured for their own sign-off in `signoff/merrin_zcd.toml`, but that configuration is not run in CI yet: its first run failed DRC and LVS and its bench gave no value (see the pending list and the layout note). zcd_residual is therefore judged on the schematics of both cells. Plots of both drawn cells are `doc/zls.png` and `doc/zcmp.png`.
 - The model, the sequencer's own benches and flow, and the planted faults are not built yet. They stand on the pending list.
-- The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
+- The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`, `psw-s1`, `psw-fast-low-supply`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
 
 ## Documents
 
