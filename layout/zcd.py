@@ -186,30 +186,34 @@ def dummy(kind, net, w, l):
     return ("dummy", kind, net, net, net, net, w, l)
 
 
-def order(devices, names):
-    """Move the named devices, in this order, to the end of the list."""
-    table = {d[0]: d for d in devices}
-    rest = [d for d in devices if d[0] not in names]
-    return rest + [table[n] if n in table else n for n in names]
+def by_bulk(devices):
+    """One group for each device type and bulk net, NMOS first, in order of appearance."""
+    groups = []
+    for kind in "np":
+        bulks = []
+        for d in devices:
+            if d[1] == kind and d[5] not in bulks:
+                bulks.append(d[5])
+        for bulk in bulks:
+            groups.append([d for d in devices if d[1] == kind and d[5] == bulk])
+    return groups
 
 
 def zls_devices():
     devices = split(split(ZLS, "XMTA", 2), "XMTB", 2)
     devices = split(split(devices, "XMFA", 2), "XMFB", 2)
-    groups = []
+    table = {d[0]: d for d in devices}
 
     # tails ABBA with dummies
-    tail = [dummy("p", "VDDA", 7.5, 15)] + [d for n in ("XMTA.0", "XMTB.0", "XMTB.1", "XMTA.1")
-                                             for d in devices if d[0] == n] + [dummy("p", "VDDA", 7.5, 15)]
+    tail = ([dummy("p", "VDDA", 7.5, 15)] + [table[n] for n in ("XMTA.0", "XMTB.0", "XMTB.1", "XMTA.1")]
+            + [dummy("p", "VDDA", 7.5, 15)])
 
     # followers ABBA, one well per side because each bulk is its own source
-    follow = {d[0]: d for d in devices}
-    followers = [[dummy("p", "OUTA", 10, 10), follow["XMFA.0"]],
-                 [follow["XMFB.0"], follow["XMFB.1"]],
-                 [follow["XMFA.1"], dummy("p", "OUTA", 10, 10)]]
+    followers = [[dummy("p", "OUTA", 10, 10), table["XMFA.0"]],
+                 [table["XMFB.0"], table["XMFB.1"]],
+                 [table["XMFA.1"], dummy("p", "OUTA", 10, 10)]]
 
     # replica and ground-side twin interleaved
-    table = {d[0]: d for d in devices}
     replica = [dummy("n", "VSS", 0.35, 0.45)]
     for k in range(1, 17):
         replica += [table[f"XMR{k}"], table[f"XMRD{k}"]]
@@ -217,26 +221,7 @@ def zls_devices():
 
     used = {d[0] for d in tail + replica + [d for g in followers for d in g]}
     rest = [d for d in devices if d[0] not in used]
-    for kind in "np":
-        bulks = []
-        for d in rest:
-            if d[1] == kind and d[5] not in bulks:
-                bulks.append(d[5])
-        for bulk in bulks:
-            groups.append([d for d in rest if d[1] == kind and d[5] == bulk])
-    return groups + [tail] + followers + [replica]
-
-
-def zcmp_devices():
-    groups = []
-    for kind in "np":
-        bulks = []
-        for d in ZCMP:
-            if d[1] == kind and d[5] not in bulks:
-                bulks.append(d[5])
-        for bulk in bulks:
-            groups.append([d for d in ZCMP if d[1] == kind and d[5] == bulk])
-    return groups
+    return by_bulk(rest) + [tail] + followers + [replica]
 
 
 class Drawing:
@@ -403,7 +388,7 @@ def draw(name):
         groups, resistors, caps = zls_devices(), ZLS_RESISTORS, ZLS_CAPS
     else:
         drawing = Drawing(name, ZCMP_PORTS)
-        groups, resistors, caps = zcmp_devices(), ZCMP_RESISTORS, ZCMP_CAPS
+        groups, resistors, caps = by_bulk(ZCMP), ZCMP_RESISTORS, ZCMP_CAPS
     for group in groups:
         drawing.group(group)
     if resistors:
