@@ -102,7 +102,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 The CPU times were taken with six to nine simulations at once on 8 cores, which slows each one by about half. A hi-point period costs about 2,800 time points and a lo-point period about 3,500, most of them at the switching edges, where reltol 1e-4 sets the step.
 
-The whole sign-off run is far over its budget of 150 CPU minutes, and it is held under CI's 120 minutes by the time-outs of the converter decks (100 minutes for conv_hi, 80 for conv_lo). The last `.ci/run`, from a clean clone of commit eb97c0b on 8 cores, took 5,255 s and ended SIGNOFF OPEN (pytest 47 passed); its three lo-point runs were ended by their 80-minute limit, and 33 of the 60 residual runs gave no value.
+The whole sign-off run is far over its budget of 150 CPU minutes, and it is held under CI's 120 minutes by the time-outs of the converter decks (100 minutes for conv_hi, 80 for conv_lo). The last `.ci/run`, from a clean clone of commit bc272e5 on 8 cores, took 4,813 s (4,800 s of it in the spec group) and ended SIGNOFF OPEN (pytest 47 passed); its three lo-point runs were ended by their 80-minute limit, the hi point found no operating point at ss_cold, 5 of the 27 rin runs and 33 of the 60 residual runs gave no value. The decks print no CPU time, so the CPU column above still comes from the runs named in it (the one before, on commit eb97c0b, took 5,255 s), and was not measured again in that run.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
