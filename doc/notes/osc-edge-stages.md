@@ -12,4 +12,4 @@ The whole converter was run at tt from its operating point (scratch decks of con
 
 ## Cause and fix
 
-The cause was not traced. The high edge stage pulls down with an NMOS copied from IB at a short length, and the low one pulls up with a 5 nA diode mirrored ten times. Either may hold its output on the wrong side of the standard cell's threshold at the end of the charging phase. The next step is a block run of the oscillator alone with every node saved, before it goes back into the converter.
+The cause was not traced by a run. A reading of the netlist afterwards found that the 5 nA reference device of the low edge stage was written as one unit's width split into eight fingers (w=0.5u ng=8 where w=4u ng=8 was meant), so the low stage's pull-up was far below its 50 nA. The high edge stage pulls down with an NMOS copied from IB at a short length, and the low one pulls up with a 5 nA diode mirrored ten times. Either may hold its output on the wrong side of the standard cell's threshold at the end of the charging phase. The next step is a block run of the oscillator alone with every node saved, before it goes back into the converter.
