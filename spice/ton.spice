@@ -28,7 +28,7 @@ XMPC pc pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u
 XMPCK ramp pb pc pc sg13_hv_pmos w=1u l=2u
 XMRS ramp en_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ VDDD gate, so the ramp starts with TON_EN
 XMRD ramp en_d ramp VSS sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the reset's channel charge
-XCON ramp VSS cap_cmim w=4.57u l=4.57u $ sets ton to 440 ns at typical
+XCON ramp VSS cap_cmim w=4.54u l=4.54u $ sets ton to 440 ns at typical
 XCWR ramp VSS cparasitic c=2f
 
 * REFERENCE FILTER
@@ -52,16 +52,23 @@ XCWO out VSS cparasitic c=1f
 XCWD dr VSS cparasitic c=1f
 
 * OUTPUT STAGE
-* out rises exponentially in XMN4's current, so cmp falls in a few nanoseconds once XMN4 passes
-* the weak pull-up. No feedback acts on cmp, because a regenerative flip stopped the simulator.
+* cmp and cmpb are pulled through limiters of about 5 uA at tt, so no device draws more while out
+* or cmp crosses slowly, and the NAND sees a ramp of about 1 V/ns. Neither node has feedback, because
+* a regenerative flip stopped the simulator.
 XMOR out en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ clears out as TON_EN falls
-XMN4 cmp out VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up
+XMN4 cmp out cmps VSS sg13_hv_nmos w=1u l=0.5u
+XMN4L cmps VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 11 times the pull-up
+XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up, 0.44 uA
 XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XCWC cmp VSS cparasitic c=1f
+XCWS cmps VSS cparasitic c=0.5f
+
+* EDGE STAGE
+XMEL1 cmpb_p VSS VDDD VDDD sg13_hv_pmos w=1u l=1u $ limiter, 2 to 8 uA over the corners
+XMIP cmpb cmp cmpb_p VDDD sg13_hv_pmos w=1u l=0.4u
+XMIN cmpb cmp cmpb_n VSS sg13_hv_nmos w=0.5u l=0.45u
+XMEL2 cmpb_n VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 3 to 7 uA
 XCWCB cmpb VSS cparasitic c=1f
-XMIP cmpb cmp VDDD VDDD sg13_hv_pmos w=1u l=0.4u
-XMIN cmpb cmp VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMAP1 done_n cmpb VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
 XMAP2 done_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMAN1 done_n cmpb mid VSS sg13_hv_nmos w=1u l=0.45u
