@@ -53,19 +53,19 @@ XCWD dr VSS cparasitic c=1f
 
 * OUTPUT STAGE
 * cmp and cmpb are pulled through limiters of about 5 uA at tt, so no device draws more while out
-* or cmp crosses slowly, and the NAND sees a ramp of about 1 V/ns. Neither node has feedback, because
-* a regenerative flip stopped the simulator.
+* or cmp crosses slowly, and cmpb rises in under 3 ns. Neither node has feedback, because a
+* regenerative flip stopped the simulator.
 XMOR out en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ clears out as TON_EN falls
-XMN4 cmp out cmps VSS sg13_hv_nmos w=1u l=0.5u
+XMN4 cmp out cmps VSS sg13_hv_nmos w=1u l=0.5u $ small gate keeps out fast
 XMN4L cmps VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 11 times the pull-up
 XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up, 0.44 uA
-XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ presets cmp while idle
 XCWC cmp VSS cparasitic c=1f
 XCWS cmps VSS cparasitic c=0.5f
 
 * EDGE STAGE
 XMEL1 cmpb_p VSS VDDD VDDD sg13_hv_pmos w=1u l=1u $ limiter, 2 to 8 uA over the corners
-XMIP cmpb cmp cmpb_p VDDD sg13_hv_pmos w=1u l=0.4u
+XMIP cmpb cmp cmpb_p VDDD sg13_hv_pmos w=1u l=0.4u $ short switches, the limiters set the edge
 XMIN cmpb cmp cmpb_n VSS sg13_hv_nmos w=0.5u l=0.45u
 XMEL2 cmpb_n VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 3 to 7 uA
 XCWCB cmpb VSS cparasitic c=1f
