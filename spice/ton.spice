@@ -28,7 +28,7 @@ XMPC pc pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u
 XMPCK ramp pb pc pc sg13_hv_pmos w=1u l=2u
 XMRS ramp en_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ VDDD gate, so the ramp starts with TON_EN
 XMRD ramp en_d ramp VSS sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the reset's channel charge
-XCON ramp VSS cap_cmim w=4.54u l=4.54u $ sets ton to 440 ns at typical
+XCON ramp VSS cap_cmim w=4.57u l=4.57u $ sets ton to 440 ns at typical
 XCWR ramp VSS cparasitic c=2f
 
 * REFERENCE FILTER
@@ -39,11 +39,11 @@ XCVF vrefl VSS cap_cmim w=26u l=26u $ 1 pF
 
 * COMPARATOR
 * The tail never switches, because a step in it reaches the free ramp through XM2.
-* XM1 is 2.4 times XM2, so out rises before the ramp reaches VREF by an offset that grows with
-* absolute temperature. That cancels the growth of the delay, which is about 72 ns at typical.
+* XM1 is 2.8 times XM2, so out rises before the ramp reaches VREF by an offset that grows with
+* absolute temperature. That cancels the growth of the delay, which is about 71 ns at typical.
 XMT1 ts pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ 50 nA
 XMT1K tail pb ts ts sg13_hv_pmos w=1u l=2u
-XM1 out vrefl tail tail sg13_hv_pmos w=2.4u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
+XM1 out vrefl tail tail sg13_hv_pmos w=2.8u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
 XM2 dr ramp tail tail sg13_hv_pmos w=1u l=1u
 XMN2 dr dr VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMN1 out dr VSS VSS sg13_hv_nmos w=0.5u l=1u
@@ -53,11 +53,11 @@ XCWD dr VSS cparasitic c=1f
 
 * OUTPUT STAGE
 * cmp and cmpb are pulled through limiters of about 5 uA at tt, so no device draws more while out
-* or cmp crosses slowly, and cmpb rises in under 3 ns. Neither node has feedback, because a
-* regenerative flip stopped the simulator.
+* or cmp crosses slowly. XMN4L is a cascode as well, so the fall of cmp does not pull back on out.
+* Neither node has feedback, because a regenerative flip stopped the simulator.
 XMOR out en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ clears out as TON_EN falls
-XMN4 cmp out cmps VSS sg13_hv_nmos w=1u l=0.5u $ small gate keeps out fast
-XMN4L cmps VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 11 times the pull-up
+XMN4 cmps out VSS VSS sg13_hv_nmos w=1u l=0.5u $ small gate keeps out fast
+XMN4L cmp VDDD cmps VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 11 times the pull-up
 XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up, 0.44 uA
 XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ presets cmp while idle
 XCWC cmp VSS cparasitic c=1f
