@@ -8,6 +8,7 @@ We ran scratch copies of blk_ton with `.option reltol=1e-3` and a larger maximum
 |---|---|---|---|
 | reltol 1e-4, 2 ns step (blk_ton) | commit 65a5063 | 371 to 382 | 44 to 48 |
 | reltol 1e-4, 2 ns step (blk_ton) | commit ae2f553 | 370 to 376 | 43 to 49 |
+| reltol 1e-3, 3 ns step | commit 65a5063 | 233 to 238 | 17 to 21 |
 | reltol 1e-3, 3 ns step | commit ae2f553 | 234 to 237 | 17 to 20 |
 | reltol 1e-3, 5 ns step | commit 65a5063 | 149 to 154 | 12 to 16 |
 | reltol 1e-3, 5 ns step | commit ae2f553 | 150 to 154 | 12 to 16 |
@@ -20,17 +21,22 @@ Each row covers the three corners. Between pulses the count is set by the maximu
 
 With 20 ns steps at reltol 1e-3, ton came out short of the reltol 1e-4 run by up to 1.27%, against the 0.5% we allow for such a run.
 
-| corner | 65a5063, 20 ns | ae2f553, 20 ns | 65a5063, 5 ns | ae2f553, 5 ns | ae2f553, 3 ns |
-|---|---|---|---|---|---|
-| tt | -1.18% to -0.90% | -1.12% to -0.63% | -0.40% to -0.23% | -0.42% to -0.32% | -0.29% to -0.20% |
-| ss_cold | -0.61% to -0.26% | -1.27% to -0.78% | -0.45% to -0.32% | -0.36% to -0.22% | -0.17% to -0.11% |
-| ff_hot | -1.10% to -0.47% | -1.17% to -0.75% | -0.45% to -0.29% | -0.77% to -0.33% | -0.39% to -0.31% |
+| maximum step, netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 20 ns, commit 65a5063 | -1.18% to -0.90% | -0.61% to -0.26% | -1.10% to -0.47% |
+| 20 ns, commit ae2f553 | -1.12% to -0.63% | -1.27% to -0.78% | -1.17% to -0.75% |
+| 5 ns, commit 65a5063 | -0.40% to -0.23% | -0.45% to -0.32% | -0.45% to -0.29% |
+| 5 ns, commit ae2f553 | -0.42% to -0.32% | -0.36% to -0.22% | -0.77% to -0.33% |
+| 3 ns, commit 65a5063 | -0.38% to -0.25% | -0.20% to -0.12% | -0.37% to -0.20% |
+| 3 ns, commit ae2f553 | -0.29% to -0.20% | -0.17% to -0.11% | -0.39% to -0.31% |
 
 The figures are pulse by pulse against the same pulse at reltol 1e-4, over all twelve pulses.
 
-In the runs we traced (tt and ff_hot) the ramp crossed the filtered reference within 0.5 ns of the reltol 1e-4 run, so nearly all of the error sits in the comparator delay. At ff_hot with 5 ns steps the delay came out 47.9 ns against 50.2 ns. out is a node of a few femtofarads charged by tens of nanoamps, and its charge is far below the charge tolerance of the step control, so nothing but the maximum step limits the steps through the 50 to 100 ns in which it rises. With 20 ns steps the whole output path also switched within one or two steps, so TON_DONE was interpolated across its edge.
+In the runs we traced (tt and ff_hot) the ramp crossed the filtered reference within 0.5 ns of the reltol 1e-4 run, so nearly all of the error sits in the comparator delay. At ff_hot with 5 ns steps the delay came out 47.9 ns against 50.2 ns. out is a node of a few femtofarads charged by tens of nanoamps. Its charge is below the default charge tolerance of the step control (10 fC), which is the likely reason that only the maximum step limits the steps through the 50 to 100 ns in which it rises. This was not checked with a run. With 20 ns steps the whole output path also switched within one or two steps, so TON_DONE was interpolated across its edge.
 
 A 20 fF MIM capacitor on cmpb, meant to give the step control a ramp to follow, left the error at up to -1.0% at tt with 20 ns steps and added 7 ns of delay, so it was removed.
+
+Both netlists also ran through with 100 ns steps at reltol 1e-3 at all three corners, with ton 2 to 5% short. The block alone therefore does not reproduce the failed solve that stopped the converter at this trip, and these runs cannot show whether the limited stages remove it.
 
 ## Fix
 
