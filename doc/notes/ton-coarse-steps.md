@@ -6,8 +6,8 @@ We ran scratch copies of blk_ton with `.option reltol=1e-3` and a larger maximum
 
 | run | netlist | points per enable window | within 20 ns of the trip |
 |---|---|---|---|
-| reltol 1e-4, 2 ns step (blk_ton) | commit 65a5063 | 371 to 382 | 44 to 48 |
-| reltol 1e-4, 2 ns step (blk_ton) | commit ae2f553 | 370 to 376 | 43 to 49 |
+| reltol 1e-4, 2 ns step, as blk_ton | commit 65a5063 | 371 to 382 | 44 to 48 |
+| reltol 1e-4, 2 ns step, as blk_ton | commit ae2f553 | 370 to 376 | 43 to 49 |
 | reltol 1e-3, 3 ns step | commit 65a5063 | 233 to 238 | 17 to 21 |
 | reltol 1e-3, 3 ns step | commit ae2f553 | 234 to 237 | 17 to 20 |
 | reltol 1e-3, 5 ns step | commit 65a5063 | 149 to 154 | 12 to 16 |
