@@ -1,6 +1,6 @@
 # On-time output stage with limited currents
 
-The Merrin design review (DR-15) traced converter stops to failed Newton solves at comparator-to-logic edges, one of them at the trip of merrin_ton. In the earlier output stage XMN4 pulled cmp straight to VSS, and cmp drove a plain HV inverter into the NAND. While out rose at about 10 mV/ns the current of XMN4 grew without bound, and the inverter on cmp conducted its full crowbar current through the 6 ns fall of cmp.
+The Merrin design review (DR-15) traced converter stops to failed Newton solves at comparator-to-logic edges, one of them at the trip of merrin_ton. In the earlier output stage XMN4 pulled cmp straight to VSS, and cmp drove a plain HV inverter into the NAND. While out rose at about 10 mV/ns nothing but XMN4 itself bounded its current, and nothing bounded the crowbar current of the inverter on cmp through the 6 ns fall of cmp.
 
 We now pull every node between out and the NAND through a limiter.
 
