@@ -39,11 +39,11 @@ XCVF vrefl VSS cap_cmim w=26u l=26u $ 1 pF
 
 * COMPARATOR
 * The tail never switches, because a step in it reaches the free ramp through XM2.
-* XM1 is 2.4 times XM2, so out rises before the ramp reaches VREF by an offset that grows with
-* absolute temperature. That cancels the growth of the delay, which is about 72 ns at typical.
+* XM1 is 2.8 times XM2, so out rises before the ramp reaches VREF by an offset that grows with
+* absolute temperature. That cancels the growth of the delay, which is about 71 ns at typical.
 XMT1 ts pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u $ 50 nA
 XMT1K tail pb ts ts sg13_hv_pmos w=1u l=2u
-XM1 out vrefl tail tail sg13_hv_pmos w=2.4u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
+XM1 out vrefl tail tail sg13_hv_pmos w=2.8u l=1u ng=2 $ own well, weak inversion and VDDA kept out of the trip
 XM2 dr ramp tail tail sg13_hv_pmos w=1u l=1u
 XMN2 dr dr VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMN1 out dr VSS VSS sg13_hv_nmos w=0.5u l=1u
@@ -52,16 +52,23 @@ XCWO out VSS cparasitic c=1f
 XCWD dr VSS cparasitic c=1f
 
 * OUTPUT STAGE
-* out rises exponentially in XMN4's current, so cmp falls in a few nanoseconds once XMN4 passes
-* the weak pull-up. No feedback acts on cmp, because a regenerative flip stopped the simulator.
+* cmp and cmpb are pulled through limiters of about 5 uA at tt, so no device draws more while out
+* or cmp crosses slowly. XMN4L is a cascode as well, so the fall of cmp does not pull back on out.
+* Neither node has feedback, because a regenerative flip stopped the simulator.
 XMOR out en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ clears out as TON_EN falls
-XMN4 cmp out VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up
-XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMN4 cmps out VSS VSS sg13_hv_nmos w=1u l=0.5u $ small gate keeps out fast
+XMN4L cmp VDDD cmps VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 11 times the pull-up
+XMKP cmp VSS VDDD VDDD sg13_hv_pmos w=0.35u l=4u $ weak pull-up, 0.44 uA
+XMCP cmp TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ presets cmp while idle
 XCWC cmp VSS cparasitic c=1f
+XCWS cmps VSS cparasitic c=0.5f
+
+* EDGE STAGE
+XMEL1 cmpb_p VSS VDDD VDDD sg13_hv_pmos w=1u l=1u $ limiter, 2 to 8 uA over the corners
+XMIP cmpb cmp cmpb_p VDDD sg13_hv_pmos w=1u l=0.4u $ short switches, the limiters set the edge
+XMIN cmpb cmp cmpb_n VSS sg13_hv_nmos w=0.5u l=0.45u
+XMEL2 cmpb_n VDDD VSS VSS sg13_hv_nmos w=0.5u l=2u $ limiter, 3 to 7 uA
 XCWCB cmpb VSS cparasitic c=1f
-XMIP cmpb cmp VDDD VDDD sg13_hv_pmos w=1u l=0.4u
-XMIN cmpb cmp VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMAP1 done_n cmpb VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ NAND with TON_EN holds TON_DONE low while idle
 XMAP2 done_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u
 XMAN1 done_n cmpb mid VSS sg13_hv_nmos w=1u l=0.45u
