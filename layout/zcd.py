@@ -250,7 +250,8 @@ class Drawing:
 
     def via1_drop(self, net, x, y):
         """Via1 on a Metal1 strip at (x, y), then Metal2 down to the net's track."""
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        # pad grows downwards to reach the Metal1 minimum area on narrow devices
+        self.box(METAL1, x - 0.105, y - 0.295, x + 0.105, y + 0.145)
         self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.drops.append((self.net(net), x, y + 0.145))
 
@@ -271,43 +272,56 @@ class Drawing:
         self.via1_drop(source, x0 + left.center().x, 0.145)
         self.via1_drop(drain, x0 + right.center().x, 0.145)
 
-        # gate contact above the channel
+        # gate contact above the channel, dropped beside the drain
+        # The drop cannot pass over the channel, because at l=0.4u it comes 0.19 um from the source and drain drops.
         gx = x0 + poly.center().x
+        vx = x0 + right.center().x + 0.5
         top = w + 0.18
         self.box(GATPOLY, x0 + poly.left, top - 0.01, x0 + poly.right, w + 0.6)
         self.box(GATPOLY, gx - 0.15, w + 0.3, gx + 0.15, w + 0.6)
         self.box(CONT, gx - 0.08, w + 0.37, gx + 0.08, w + 0.53)
-        self.box(METAL1, gx - 0.105, w + 0.305, gx + 0.105, w + 0.595)
-        self.box(VIA1, gx - 0.095, w + 0.355, gx + 0.095, w + 0.545)
-        self.drops.append((self.net(gate), gx, w + 0.595))
+        self.box(METAL1, gx - 0.105, w + 0.305, vx + 0.105, w + 0.595)
+        self.box(VIA1, vx - 0.095, w + 0.355, vx + 0.095, w + 0.545)
+        self.drops.append((self.net(gate), vx, w + 0.595))
         return x0 + bbox.right
 
     # SUBSTRATE AND WELL TAPS
-    def tap(self, x1, x2, y, net, well):
-        self.box(ACTIV, x1, y, x2, y + 0.5)
+    def strip(self, x1, y1, x2, y2, well):
+        """Tap strip 0.5 um wide, contacts along its length."""
+        self.box(ACTIV, x1, y1, x2, y2)
         if not well:
-            self.box(PSD, x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.53)
-        n = int((x2 - x1 - 0.14) / 0.36)
-        for k in range(n):
-            cx = x1 + 0.07 + k * 0.36
-            self.box(CONT, cx, y + 0.17, cx + 0.16, y + 0.33)
-        self.box(METAL1, x1, y + 0.1, x2, y + 0.4)
-        self.via1_drop(net, x1 + 0.25, y + 0.25)
+            self.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        if x2 - x1 >= y2 - y1:
+            for k in range(int((x2 - x1 - 0.14) / 0.36)):
+                cx = x1 + 0.07 + k * 0.36
+                self.box(CONT, cx, y1 + 0.17, cx + 0.16, y1 + 0.33)
+            self.box(METAL1, x1, y1 + 0.1, x2, y2 - 0.1)
+        else:
+            for k in range(int((y2 - y1 - 0.14) / 0.36)):
+                cy = y1 + 0.07 + k * 0.36
+                self.box(CONT, x1 + 0.17, cy, x1 + 0.33, cy + 0.16)
+            self.box(METAL1, x1 + 0.1, y1 - 0.4, x2 - 0.1, y2 + 0.4)  # joins the strips at its ends
 
     def group(self, devices):
         kind, bulk = devices[0][1], devices[0][5]
         start = self.x
-        x = start + (1.5 if kind == "p" else 0.0)
+        x = start + 1.5
         height = 0.0
         for d in devices:
             x = self.mos(d, x) + DEVICE_GAP
             height = max(height, d[6])
         end = x - DEVICE_GAP
         if kind == "n":
-            self.tap(start, end, -2.5, bulk, well=False)
+            self.strip(start, -2.5, end, -2.0, well=False)
+            self.via1_drop(bulk, start + 0.25, -2.25)
         else:
-            self.tap(start, start + 0.6, 0.0, bulk, well=True)
-            self.box(NWELL, start - 0.31, -0.62, end, height + 0.62)
+            # n-taps below, above and at the left end, so no P+ lies 20 um from a tie
+            top = height + 1.0
+            self.strip(start, -1.5, end, -1.0, well=True)
+            self.strip(start, top, end, top + 0.5, well=True)
+            self.strip(start, -1.0, start + 0.5, top, well=True)
+            self.via1_drop(bulk, start + 0.25, -1.25)
+            self.box(NWELL, start - 0.31, -1.81, end + 0.31, top + 0.81)
         self.x = end + GROUP_GAP
 
     # R_OFF
@@ -343,7 +357,8 @@ class Drawing:
         island = x + w + 1.5
         self.box(METAL5, island - 0.4, 1.5, island + 0.4, 2.3)
         self.box(TOPVIA1, island - 0.21, 1.69, island + 0.21, 2.11)
-        self.box(TOPMETAL1, x + w - 1.0, 1.0, island + 0.9, 2.8)
+        # strap overlaps the plate's TopMetal1 by 1.8 um each way to keep TM1.a at the joint
+        self.box(TOPMETAL1, x + w - 2.35, 1.0, island + 0.9, 2.0 + 2.35)
         self.stack(top_net, island, 1.9)
         self.x = island + 0.9 + GROUP_GAP
 
@@ -355,16 +370,24 @@ class Drawing:
 
     # TRACKS
     def tracks(self):
-        right = self.x
         base = -4.0
+        for layer in (2, 4):
+            xs = sorted((d[1], d[0]) for d in self.drops if (len(d) == 4) == (layer == 4))
+            for (x1, net1), (x2, net2) in zip(xs, xs[1:]):
+                if x2 - x1 < 0.41:
+                    raise ValueError(f"Metal{layer} drops of {net1} and {net2} {x2 - x1:.3f} um apart at x={x1:.3f}")
+
         for index, net in enumerate(self.nets):
             y = base - index * TRACK_PITCH
-            self.box(METAL3, -1.0, y - 0.1, right, y + 0.1)
+            xs = [d[1] for d in self.drops if d[0] == net]
+            left = -1.0 if net in self.ports else min(xs) - 0.3
+            self.box(METAL3, left, y - 0.1, max(xs) + 0.3, y + 0.1)
             if net in self.ports:
                 self.box(METAL3_PIN, -1.0, y - 0.1, 0.0, y + 0.1)
                 li = self.layout.layer(*METAL3_TEXT)
                 self.top.shapes(li).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
                 self.top.shapes(self.layout.layer(*METAL3)).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
+
         for drop in self.drops:
             net, x, ytop = drop[:3]
             y = base - self.nets.index(net) * TRACK_PITCH
