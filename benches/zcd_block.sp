@@ -77,7 +77,7 @@ CZC zc 0 20f
 XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-.tran 0.1n {toff+300n}
+.tran 0.1n {tstart+twindow}
 
 * FIGURES
 .meas tran ipk max i(vil) from={toff-20n} to={toff+5n}

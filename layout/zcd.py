@@ -9,14 +9,15 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICKGATEOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
-TRACK_PITCH = 0.5
+TRACK_PITCH = 1.0
 DEVICE_GAP = 1.0
+MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
 
 # DEVICES, name type drain gate source bulk w l (um)
@@ -162,6 +163,10 @@ ZCMP = LVLUP + [
 ZLS_PORTS = "VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IB OUTA OUTB".split()
 ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN S2G IB ZC ZCD".split()
 
+# nodes on the first tracks, with supplies between them to shield them from each other
+ZLS_NEAR = "gatea VSS gateb VDDA OUTA IB OUTB ro10 rsteer".split()
+ZCMP_NEAR = "x1 VSS d1 VDDA tail IB fb INP x2 INN x3 vclamp x4 zcr".split()
+
 # R_off, ten rppd segments from VOUT to ro10
 ZLS_RESISTORS = dict(device="rppd", w=0.5, l=626.0, count=10, first="VOUT", last="ro10")
 ZLS_CAPS = [("XCB", "pbias", "VDDA", 30.0, 30.0)]
@@ -219,18 +224,53 @@ def zls_devices():
         replica += [table[f"XMR{k}"], table[f"XMRD{k}"]]
     replica += [table["XMRH"], table["XMRHD"], table["XMH"], table["XMHD"], dummy("n", "VSS", 0.6, 4)]
 
+    # offset steering last, next to R_off, so gatea, gateb and ro10 stay short
     used = {d[0] for d in tail + replica + [d for g in followers for d in g]}
-    rest = [d for d in devices if d[0] not in used]
-    return by_bulk(rest) + [tail] + followers + [replica]
+    steering = [table[n] for n in ("XMO", "XMOA", "XMOB")]
+    rest = by_bulk([d for d in devices if d[0] not in used and d not in steering])
+    nmos = [g for g in rest if g[0][1] == "n"]
+    pmos = [g for g in rest if g[0][1] == "p"]
+    return pmos + [tail] + followers + [replica] + nmos + [steering]
+
+
+def zcmp_devices():
+    devices = split(split(split(ZCMP, "XM1", 10), "XM2", 8), "XM2B", 2)
+    devices = split(split(devices, "XM3", 5), "XM4", 4)
+    table = {d[0]: d for d in devices}
+
+    # input pair mirrored about its centre, A for XM1, B for XM2, C for XM2B
+    half = "ABABACBABA"
+    count = {"A": 0, "B": 0, "C": 0}
+    names = {"A": "XM1", "B": "XM2", "C": "XM2B"}
+    order = []
+    for letter in half + half[::-1]:
+        order.append(table[f"{names[letter]}.{count[letter]}"])
+        count[letter] += 1
+    pair = [dummy("p", "tail", 2.5, 2)] + order + [dummy("p", "tail", 2.5, 2)]
+
+    # load mirror, the diode in the middle and at both ends
+    load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
+    load = [dummy("n", "VSS", 0.5, 2)] + load + [dummy("n", "VSS", 0.5, 2)]
+
+    # devices on x1, d1, fb and the clamp placed next to the load, the tail's own next to the pair
+    near_load = ("XMC1", "XMC2", "XMC3", "XMRX", "XMRX2", "XMF1", "XMF2", "XMCL", "XM5", "XM5S")
+    near_pair = ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S", "XMC0", "XMC0S")
+    used = {d[0] for d in pair + load}
+    groups = by_bulk([d for d in devices if d[0] not in used])
+    nmos = [g for g in groups if g[0][1] == "n"]
+    pmos = [g for g in groups if g[0][1] == "p"]
+    nmos = [sorted(g, key=lambda d: d[0] in near_load) for g in nmos]
+    pmos = [sorted(g, key=lambda d: d[0] not in near_pair) for g in pmos]
+    return nmos + [load, pair] + pmos
 
 
 class Drawing:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, near):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.ports = ports
-        self.nets = list(ports)
+        self.nets = near + [p for p in ports if p not in near]
         self.drops = []  # (net, x, y_top, layer) vertical drops to the tracks
         self.x = 0.0
 
@@ -304,13 +344,16 @@ class Drawing:
 
     def group(self, devices):
         kind, bulk = devices[0][1], devices[0][5]
+        gap = MATCHED_GAP if devices[0][0] == "dummy" and devices[-1][0] == "dummy" else DEVICE_GAP
         start = self.x
         x = start + 1.5
         height = 0.0
         for d in devices:
-            x = self.mos(d, x) + DEVICE_GAP
+            x = self.mos(d, x) + gap
             height = max(height, d[6])
-        end = x - DEVICE_GAP
+        end = x - gap
+        if gap < DEVICE_GAP:
+            self.box(THICKGATEOX, start + 1.5, -0.62, end, height + 0.62)
         if kind == "n":
             self.strip(start, -2.5, end, -2.0, well=False)
             self.via1_drop(bulk, start + 0.25, -2.25)
@@ -407,11 +450,11 @@ class Drawing:
 
 def draw(name):
     if name == "merrin_zls":
-        drawing = Drawing(name, ZLS_PORTS)
+        drawing = Drawing(name, ZLS_PORTS, ZLS_NEAR)
         groups, resistors, caps = zls_devices(), ZLS_RESISTORS, ZLS_CAPS
     else:
-        drawing = Drawing(name, ZCMP_PORTS)
-        groups, resistors, caps = by_bulk(ZCMP), ZCMP_RESISTORS, ZCMP_CAPS
+        drawing = Drawing(name, ZCMP_PORTS, ZCMP_NEAR)
+        groups, resistors, caps = zcmp_devices(), ZCMP_RESISTORS, ZCMP_CAPS
     for group in groups:
         drawing.group(group)
     if resistors:

@@ -115,12 +115,4 @@ XMO7 zcb ZC VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMO8 zcb ZC VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 XMO9 ZCD zcb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMO10 ZCD zcb VDDD VDDD sg13_hv_pmos w=2u l=0.4u
-
-* WIRE LOADS
-XCW1 x1 VSS cparasitic c=2f
-XCW2 x2 VSS cparasitic c=2f
-XCW3 tail VSS cparasitic c=3f
-XCW4 zcr VSS cparasitic c=2f
-XCW5 x3 VSS cparasitic c=2f
-XCW6 x4 VSS cparasitic c=2f
 .ends

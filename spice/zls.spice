@@ -82,10 +82,4 @@ XMRD15 repd14 S2G repd15 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRD16 repd15 S2G VSS VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRHD gateb S2GH VSS VSS sg13_hv_nmos w=0.3u l=0.7u
 XMHD gateb s2gb VSS VSS sg13_hv_nmos w=0.6u l=4u
-
-* WIRE LOADS
-XCW1 gatea VSS cparasitic c=3f
-XCW2 gateb VSS cparasitic c=3f
-XCW3 OUTA VSS cparasitic c=5f
-XCW4 OUTB VSS cparasitic c=5f
 .ends
