@@ -27,7 +27,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq gds
 	signoff run $(CONFIG)
 
 # ON-TIME SWEEP

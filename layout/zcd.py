@@ -165,7 +165,7 @@ ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN S2G IB ZC ZCD".split()
 
 # nodes on the first tracks, with supplies between them to shield them from each other
 ZLS_NEAR = "gatea VSS gateb VDDA OUTA IB OUTB ro10 rsteer".split()
-ZCMP_NEAR = "x1 VSS d1 VDDA tail IB fb INP x2 INN x3 vclamp x4 zcr".split()
+ZCMP_NEAR = "x1 VSS vclamp VDDA x2 d1 IB tail x3 fb INP x4 INN zcr".split()
 
 # R_off, ten rppd segments from VOUT to ro10
 ZLS_RESISTORS = dict(device="rppd", w=0.5, l=626.0, count=10, first="VOUT", last="ro10")
@@ -252,16 +252,21 @@ def zcmp_devices():
     load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
     load = [dummy("n", "VSS", 0.5, 2)] + load + [dummy("n", "VSS", 0.5, 2)]
 
-    # devices on x1, d1, fb and the clamp placed next to the load, the tail's own next to the pair
-    near_load = ("XMC1", "XMC2", "XMC3", "XMRX", "XMRX2", "XMF1", "XMF2", "XMCL", "XM5", "XM5S")
-    near_pair = ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S", "XMC0", "XMC0S")
-    used = {d[0] for d in pair + load}
-    groups = by_bulk([d for d in devices if d[0] not in used])
-    nmos = [g for g in groups if g[0][1] == "n"]
-    pmos = [g for g in groups if g[0][1] == "p"]
-    nmos = [sorted(g, key=lambda d: d[0] in near_load) for g in nmos]
-    pmos = [sorted(g, key=lambda d: d[0] not in near_pair) for g in pmos]
-    return nmos + [load, pair] + pmos
+    # signal path from the tail through the edge stages, in order, so its high-impedance nodes stay short
+    # The clamp reference charges from 50 nA at each enable, so its node is kept to a few microns of wire.
+    path = [
+        ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S"),
+        None,
+        None,
+        ("XMC0", "XMC0S"),
+        ("XMCL", "XMRX", "XMRX2", "XMC3", "XMC1", "XMC2", "XMF1", "XMF2", "XMF2S", "XM5S", "XM5", "XM7B", "XM8",
+         "XM9B", "XM10"),
+        ("XM6", "XM6S", "XM6P", "XM7", "XM7A", "XM9", "XM9A", "XMO0", "XMO1", "XMO2", "XMO3"),
+    ]
+    groups = [[table[n] for n in names] if names else None for names in path]
+    groups[1], groups[2] = pair, load
+    used = {d[0] for g in groups for d in g}
+    return groups + by_bulk([d for d in devices if d[0] not in used])
 
 
 class Drawing:
