@@ -234,19 +234,18 @@ def zls_devices():
 
 
 def zcmp_devices():
-    devices = split(split(split(ZCMP, "XM1", 10), "XM2", 8), "XM2B", 2)
+    devices = split(split(split(ZCMP, "XM1", 5), "XM2", 4), "XM2B", 2)
     devices = split(split(devices, "XM3", 5), "XM4", 4)
     table = {d[0]: d for d in devices}
 
-    # input pair mirrored about its centre, A for XM1, B for XM2, C for XM2B
-    half = "ABABACBABA"
-    count = {"A": 0, "B": 0, "C": 0}
+    # input pair mirrored about the middle unit of XM1, A for XM1, B for XM2, C for XM2B at half width
     names = {"A": "XM1", "B": "XM2", "C": "XM2B"}
+    count = {"A": 0, "B": 0, "C": 0}
     order = []
-    for letter in half + half[::-1]:
+    for letter in "BACABABACAB":
         order.append(table[f"{names[letter]}.{count[letter]}"])
         count[letter] += 1
-    pair = [dummy("p", "tail", 2.5, 2)] + order + [dummy("p", "tail", 2.5, 2)]
+    pair = [dummy("p", "tail", 5, 2)] + order + [dummy("p", "tail", 5, 2)]
 
     # load mirror, the diode in the middle and at both ends
     load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
