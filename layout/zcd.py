@@ -427,13 +427,15 @@ class Drawing:
         for index, net in enumerate(self.nets):
             y = base - index * TRACK_PITCH
             xs = [d[1] for d in self.drops if d[0] == net]
-            left = -1.0 if net in self.ports else min(xs) - 0.3
-            self.box(METAL3, left, y - 0.1, max(xs) + 0.3, y + 0.1)
+            left = min(xs) - 0.3
+            self.box(METAL3, left, y - 0.1, max(max(xs) + 0.3, left + 1.0), y + 0.1)
+
+            # pin at the track's own left end, so a port carries no wire beyond its devices
             if net in self.ports:
-                self.box(METAL3_PIN, -1.0, y - 0.1, 0.0, y + 0.1)
-                li = self.layout.layer(*METAL3_TEXT)
-                self.top.shapes(li).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
-                self.top.shapes(self.layout.layer(*METAL3)).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
+                self.box(METAL3_PIN, left, y - 0.1, left + 1.0, y + 0.1)
+                label = db.DText(net, db.DTrans(db.DVector(left + 0.5, y)))
+                self.top.shapes(self.layout.layer(*METAL3_TEXT)).insert(label)
+                self.top.shapes(self.layout.layer(*METAL3)).insert(label)
 
         for drop in self.drops:
             net, x, ytop = drop[:3]
