@@ -15,7 +15,8 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
-TRACK_PITCH = 1.0
+TRACK_PITCH = 0.5
+NEAR_PITCH = 1.0  # wider for the nodes that the first tracks carry
 DEVICE_GAP = 1.0
 MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
@@ -224,13 +225,13 @@ def zls_devices():
         replica += [table[f"XMR{k}"], table[f"XMRD{k}"]]
     replica += [table["XMRH"], table["XMRHD"], table["XMH"], table["XMHD"], dummy("n", "VSS", 0.6, 4)]
 
-    # offset steering last, next to R_off, so gatea, gateb and ro10 stay short
+    # offset steering between the replica and R_off, so gatea, gateb and ro10 stay short
     used = {d[0] for d in tail + replica + [d for g in followers for d in g]}
     steering = [table[n] for n in ("XMO", "XMOA", "XMOB")]
     rest = by_bulk([d for d in devices if d[0] not in used and d not in steering])
     nmos = [g for g in rest if g[0][1] == "n"]
     pmos = [g for g in rest if g[0][1] == "p"]
-    return pmos + [tail] + followers + [replica] + nmos + [steering]
+    return pmos + [tail] + followers + [replica, steering] + nmos
 
 
 def zcmp_devices():
@@ -251,16 +252,19 @@ def zcmp_devices():
     load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
     load = [dummy("n", "VSS", 0.5, 2)] + load + [dummy("n", "VSS", 0.5, 2)]
 
-    # signal path from the tail through the edge stages, in order, so its high-impedance nodes stay short
+    # signal path from the tail through the output latch, in order, so its high-impedance nodes stay short
     # The clamp reference charges from 50 nA at each enable, so its node is kept to a few microns of wire.
     path = [
         ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S"),
         None,
         None,
         ("XMC0", "XMC0S"),
-        ("XMCL", "XMRX", "XMRX2", "XMC3", "XMC1", "XMC2", "XMF1", "XMF2", "XMF2S", "XM5S", "XM5", "XM7B", "XM8",
-         "XM9B", "XM10"),
-        ("XM6", "XM6S", "XM6P", "XM7", "XM7A", "XM9", "XM9A", "XMO0", "XMO1", "XMO2", "XMO3"),
+        ("XMCL", "XMRX", "XMRX2", "XMC3", "XMC1", "XMC2", "XMF1", "XMF2", "XMF2S", "XM5S", "XM5"),
+        ("XM6", "XM6S", "XM6P", "XM7", "XM7A"),
+        ("XM7B", "XM8", "XM9B", "XM10"),
+        ("XM9", "XM9A", "XMO0", "XMO1", "XMO2", "XMO3"),
+        ("XMO4", "XMO5", "XMO6", "XMQ7", "XMQ8", "XMQ3", "XMQ4", "XMO7"),
+        ("XMQ5", "XMQ6", "XMQ1", "XMQ2", "XMO8"),
     ]
     groups = [[table[n] for n in names] if names else None for names in path]
     groups[1], groups[2] = pair, load
@@ -275,6 +279,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.ports = ports
         self.nets = near + [p for p in ports if p not in near]
+        self.near = len(near)
         self.drops = []  # (net, x, y_top, layer) vertical drops to the tracks
         self.x = 0.0
 
@@ -416,8 +421,10 @@ class Drawing:
         self.drops.append((self.net(net), x, y + 0.145, "m4"))
 
     # TRACKS
+    def track_y(self, index):
+        return -4.0 - min(index, self.near) * NEAR_PITCH - max(index - self.near, 0) * TRACK_PITCH
+
     def tracks(self):
-        base = -4.0
         for layer in (2, 4):
             xs = sorted((d[1], d[0]) for d in self.drops if (len(d) == 4) == (layer == 4))
             for (x1, net1), (x2, net2) in zip(xs, xs[1:]):
@@ -425,7 +432,7 @@ class Drawing:
                     raise ValueError(f"Metal{layer} drops of {net1} and {net2} {x2 - x1:.3f} um apart at x={x1:.3f}")
 
         for index, net in enumerate(self.nets):
-            y = base - index * TRACK_PITCH
+            y = self.track_y(index)
             xs = [d[1] for d in self.drops if d[0] == net]
             left = min(xs) - 0.3
             self.box(METAL3, left, y - 0.1, max(max(xs) + 0.3, left + 1.0), y + 0.1)
@@ -439,7 +446,7 @@ class Drawing:
 
         for drop in self.drops:
             net, x, ytop = drop[:3]
-            y = base - self.nets.index(net) * TRACK_PITCH
+            y = self.track_y(self.nets.index(net))
             if len(drop) == 4:
                 self.box(METAL4, x - 0.1, y - 0.145, x + 0.1, ytop)
                 self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
