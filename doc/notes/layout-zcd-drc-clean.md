@@ -14,6 +14,6 @@ Both drawn cells, merrin_zls and merrin_zcmp, now pass the kit's KLayout deck on
 
 We also cut each Metal3 track to the span of its own drops, so no net carries wire past its last device.
 
-The comparator's input pair and load are drawn common-centroid with a dummy at each end. The pair is twenty 2.5u/2u units mirrored about its centre (ten of XM1, eight of XM2 and two of XM2B), and the load is nine 0.5u/2u units with XM3 in the middle and at both ends. The dummies tie every terminal to the group's bulk, so LVS drops them. The level shifter's tails, followers and replica are drawn as before.
+The comparator's input pair and load are drawn common-centroid with a dummy at each end. The pair is eleven units mirrored about a middle unit of XM1 (five 5u/2u units of XM1, four of XM2 and two 2.5u/2u units of XM2B), and the load is nine 0.5u/2u units with XM3 in the middle and at both ends. The dummies tie every terminal to the group's bulk, so LVS drops them. The level shifter's tails, followers and replica are drawn as before.
 
-Measured by `signoff run signoff/merrin_zcd.toml` on commit 0cd3b70, drc, lvs and pex pass for both cells.
+Measured by `signoff run signoff/merrin_zcd.toml` on commit aa34856, drc, lvs and pex pass for both cells.
