@@ -9,14 +9,16 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICKGATEOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 TRACK_PITCH = 0.5
+NEAR_PITCH = 1.0  # wider for the nodes that the first tracks carry
 DEVICE_GAP = 1.0
+MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
 
 # DEVICES, name type drain gate source bulk w l (um)
@@ -162,6 +164,10 @@ ZCMP = LVLUP + [
 ZLS_PORTS = "VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IB OUTA OUTB".split()
 ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN S2G IB ZC ZCD".split()
 
+# nodes on the first tracks, with supplies between them to shield them from each other
+ZLS_NEAR = "gatea VSS gateb VDDA OUTA IB OUTB ro10 rsteer".split()
+ZCMP_NEAR = "x1 VSS vclamp VDDA x2 d1 IB tail x3 fb INP x4 INN zcr".split()
+
 # R_off, ten rppd segments from VOUT to ro10
 ZLS_RESISTORS = dict(device="rppd", w=0.5, l=626.0, count=10, first="VOUT", last="ro10")
 ZLS_CAPS = [("XCB", "pbias", "VDDA", 30.0, 30.0)]
@@ -219,18 +225,61 @@ def zls_devices():
         replica += [table[f"XMR{k}"], table[f"XMRD{k}"]]
     replica += [table["XMRH"], table["XMRHD"], table["XMH"], table["XMHD"], dummy("n", "VSS", 0.6, 4)]
 
+    # offset steering between the replica and R_off, so gatea, gateb and ro10 stay short
     used = {d[0] for d in tail + replica + [d for g in followers for d in g]}
-    rest = [d for d in devices if d[0] not in used]
-    return by_bulk(rest) + [tail] + followers + [replica]
+    steering = [table[n] for n in ("XMO", "XMOA", "XMOB")]
+    rest = by_bulk([d for d in devices if d[0] not in used and d not in steering])
+    nmos = [g for g in rest if g[0][1] == "n"]
+    pmos = [g for g in rest if g[0][1] == "p"]
+    return pmos + [tail] + followers + [replica, steering] + nmos
+
+
+def zcmp_devices():
+    devices = split(split(split(ZCMP, "XM1", 5), "XM2", 4), "XM2B", 2)
+    devices = split(split(devices, "XM3", 5), "XM4", 4)
+    table = {d[0]: d for d in devices}
+
+    # input pair mirrored about the middle unit of XM1, A for XM1, B for XM2, C for XM2B at half width
+    names = {"A": "XM1", "B": "XM2", "C": "XM2B"}
+    count = {"A": 0, "B": 0, "C": 0}
+    order = []
+    for letter in "BACABABACAB":
+        order.append(table[f"{names[letter]}.{count[letter]}"])
+        count[letter] += 1
+    pair = [dummy("p", "tail", 5, 2)] + order + [dummy("p", "tail", 5, 2)]
+
+    # load mirror, the diode in the middle and at both ends
+    load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
+    load = [dummy("n", "VSS", 0.5, 2)] + load + [dummy("n", "VSS", 0.5, 2)]
+
+    # signal path from the tail through the output latch, in order, so its high-impedance nodes stay short
+    # The clamp reference charges from 50 nA at each enable, so its node is kept to a few microns of wire.
+    path = [
+        ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S"),
+        None,
+        None,
+        ("XMC0", "XMC0S"),
+        ("XMCL", "XMRX", "XMRX2", "XMC3", "XMC1", "XMC2", "XMF1", "XMF2", "XMF2S", "XM5S", "XM5"),
+        ("XM6", "XM6S", "XM6P", "XM7", "XM7A"),
+        ("XM7B", "XM8", "XM9B", "XM10"),
+        ("XM9", "XM9A", "XMO0", "XMO1", "XMO2", "XMO3"),
+        ("XMO4", "XMO5", "XMO6", "XMQ7", "XMQ8", "XMQ3", "XMQ4", "XMO7"),
+        ("XMQ5", "XMQ6", "XMQ1", "XMQ2", "XMO8"),
+    ]
+    groups = [[table[n] for n in names] if names else None for names in path]
+    groups[1], groups[2] = pair, load
+    used = {d[0] for g in groups for d in g}
+    return groups + by_bulk([d for d in devices if d[0] not in used])
 
 
 class Drawing:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, near):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.ports = ports
-        self.nets = list(ports)
+        self.nets = near + [p for p in ports if p not in near]
+        self.near = len(near)
         self.drops = []  # (net, x, y_top, layer) vertical drops to the tracks
         self.x = 0.0
 
@@ -250,7 +299,8 @@ class Drawing:
 
     def via1_drop(self, net, x, y):
         """Via1 on a Metal1 strip at (x, y), then Metal2 down to the net's track."""
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        # pad grows downwards to reach the Metal1 minimum area on narrow devices
+        self.box(METAL1, x - 0.105, y - 0.295, x + 0.105, y + 0.145)
         self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.drops.append((self.net(net), x, y + 0.145))
 
@@ -271,43 +321,59 @@ class Drawing:
         self.via1_drop(source, x0 + left.center().x, 0.145)
         self.via1_drop(drain, x0 + right.center().x, 0.145)
 
-        # gate contact above the channel
+        # gate contact above the channel, dropped beside the drain
+        # The drop cannot pass over the channel, because at l=0.4u it comes 0.19 um from the source and drain drops.
         gx = x0 + poly.center().x
+        vx = x0 + right.center().x + 0.5
         top = w + 0.18
         self.box(GATPOLY, x0 + poly.left, top - 0.01, x0 + poly.right, w + 0.6)
         self.box(GATPOLY, gx - 0.15, w + 0.3, gx + 0.15, w + 0.6)
         self.box(CONT, gx - 0.08, w + 0.37, gx + 0.08, w + 0.53)
-        self.box(METAL1, gx - 0.105, w + 0.305, gx + 0.105, w + 0.595)
-        self.box(VIA1, gx - 0.095, w + 0.355, gx + 0.095, w + 0.545)
-        self.drops.append((self.net(gate), gx, w + 0.595))
+        self.box(METAL1, gx - 0.105, w + 0.305, vx + 0.105, w + 0.595)
+        self.box(VIA1, vx - 0.095, w + 0.355, vx + 0.095, w + 0.545)
+        self.drops.append((self.net(gate), vx, w + 0.595))
         return x0 + bbox.right
 
     # SUBSTRATE AND WELL TAPS
-    def tap(self, x1, x2, y, net, well):
-        self.box(ACTIV, x1, y, x2, y + 0.5)
+    def strip(self, x1, y1, x2, y2, well):
+        """Tap strip 0.5 um wide, contacts along its length."""
+        self.box(ACTIV, x1, y1, x2, y2)
         if not well:
-            self.box(PSD, x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.53)
-        n = int((x2 - x1 - 0.14) / 0.36)
-        for k in range(n):
-            cx = x1 + 0.07 + k * 0.36
-            self.box(CONT, cx, y + 0.17, cx + 0.16, y + 0.33)
-        self.box(METAL1, x1, y + 0.1, x2, y + 0.4)
-        self.via1_drop(net, x1 + 0.25, y + 0.25)
+            self.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        if x2 - x1 >= y2 - y1:
+            for k in range(int((x2 - x1 - 0.14) / 0.36)):
+                cx = x1 + 0.07 + k * 0.36
+                self.box(CONT, cx, y1 + 0.17, cx + 0.16, y1 + 0.33)
+            self.box(METAL1, x1, y1 + 0.1, x2, y2 - 0.1)
+        else:
+            for k in range(int((y2 - y1 - 0.14) / 0.36)):
+                cy = y1 + 0.07 + k * 0.36
+                self.box(CONT, x1 + 0.17, cy, x1 + 0.33, cy + 0.16)
+            self.box(METAL1, x1 + 0.1, y1 - 0.4, x2 - 0.1, y2 + 0.4)  # joins the strips at its ends
 
     def group(self, devices):
         kind, bulk = devices[0][1], devices[0][5]
+        gap = MATCHED_GAP if devices[0][0] == "dummy" and devices[-1][0] == "dummy" else DEVICE_GAP
         start = self.x
-        x = start + (1.5 if kind == "p" else 0.0)
+        x = start + 1.5
         height = 0.0
         for d in devices:
-            x = self.mos(d, x) + DEVICE_GAP
+            x = self.mos(d, x) + gap
             height = max(height, d[6])
-        end = x - DEVICE_GAP
+        end = x - gap
+        if gap < DEVICE_GAP:
+            self.box(THICKGATEOX, start + 1.5, -0.62, end, height + 0.62)
         if kind == "n":
-            self.tap(start, end, -2.5, bulk, well=False)
+            self.strip(start, -2.5, end, -2.0, well=False)
+            self.via1_drop(bulk, start + 0.25, -2.25)
         else:
-            self.tap(start, start + 0.6, 0.0, bulk, well=True)
-            self.box(NWELL, start - 0.31, -0.62, end, height + 0.62)
+            # n-taps below, above and at the left end, so no P+ lies 20 um from a tie
+            top = height + 1.0
+            self.strip(start, -1.5, end, -1.0, well=True)
+            self.strip(start, top, end, top + 0.5, well=True)
+            self.strip(start, -1.0, start + 0.5, top, well=True)
+            self.via1_drop(bulk, start + 0.25, -1.25)
+            self.box(NWELL, start - 0.31, -1.81, end + 0.31, top + 0.81)
         self.x = end + GROUP_GAP
 
     # R_OFF
@@ -343,7 +409,8 @@ class Drawing:
         island = x + w + 1.5
         self.box(METAL5, island - 0.4, 1.5, island + 0.4, 2.3)
         self.box(TOPVIA1, island - 0.21, 1.69, island + 0.21, 2.11)
-        self.box(TOPMETAL1, x + w - 1.0, 1.0, island + 0.9, 2.8)
+        # strap overlaps the plate's TopMetal1 by 1.8 um each way to keep TM1.a at the joint
+        self.box(TOPMETAL1, x + w - 2.35, 1.0, island + 0.9, 2.0 + 2.35)
         self.stack(top_net, island, 1.9)
         self.x = island + 0.9 + GROUP_GAP
 
@@ -354,20 +421,32 @@ class Drawing:
         self.drops.append((self.net(net), x, y + 0.145, "m4"))
 
     # TRACKS
+    def track_y(self, index):
+        return -4.0 - min(index, self.near) * NEAR_PITCH - max(index - self.near, 0) * TRACK_PITCH
+
     def tracks(self):
-        right = self.x
-        base = -4.0
+        for layer in (2, 4):
+            xs = sorted((d[1], d[0]) for d in self.drops if (len(d) == 4) == (layer == 4))
+            for (x1, net1), (x2, net2) in zip(xs, xs[1:]):
+                if x2 - x1 < 0.41:
+                    raise ValueError(f"Metal{layer} drops of {net1} and {net2} {x2 - x1:.3f} um apart at x={x1:.3f}")
+
         for index, net in enumerate(self.nets):
-            y = base - index * TRACK_PITCH
-            self.box(METAL3, -1.0, y - 0.1, right, y + 0.1)
+            y = self.track_y(index)
+            xs = [d[1] for d in self.drops if d[0] == net]
+            left = min(xs) - 0.3
+            self.box(METAL3, left, y - 0.1, max(max(xs) + 0.3, left + 1.0), y + 0.1)
+
+            # pin at the track's own left end, so a port carries no wire beyond its devices
             if net in self.ports:
-                self.box(METAL3_PIN, -1.0, y - 0.1, 0.0, y + 0.1)
-                li = self.layout.layer(*METAL3_TEXT)
-                self.top.shapes(li).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
-                self.top.shapes(self.layout.layer(*METAL3)).insert(db.DText(net, db.DTrans(db.DVector(-0.5, y))))
+                self.box(METAL3_PIN, left, y - 0.1, left + 1.0, y + 0.1)
+                label = db.DText(net, db.DTrans(db.DVector(left + 0.5, y)))
+                self.top.shapes(self.layout.layer(*METAL3_TEXT)).insert(label)
+                self.top.shapes(self.layout.layer(*METAL3)).insert(label)
+
         for drop in self.drops:
             net, x, ytop = drop[:3]
-            y = base - self.nets.index(net) * TRACK_PITCH
+            y = self.track_y(self.nets.index(net))
             if len(drop) == 4:
                 self.box(METAL4, x - 0.1, y - 0.145, x + 0.1, ytop)
                 self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -384,11 +463,11 @@ class Drawing:
 
 def draw(name):
     if name == "merrin_zls":
-        drawing = Drawing(name, ZLS_PORTS)
+        drawing = Drawing(name, ZLS_PORTS, ZLS_NEAR)
         groups, resistors, caps = zls_devices(), ZLS_RESISTORS, ZLS_CAPS
     else:
-        drawing = Drawing(name, ZCMP_PORTS)
-        groups, resistors, caps = by_bulk(ZCMP), ZCMP_RESISTORS, ZCMP_CAPS
+        drawing = Drawing(name, ZCMP_PORTS, ZCMP_NEAR)
+        groups, resistors, caps = zcmp_devices(), ZCMP_RESISTORS, ZCMP_CAPS
     for group in groups:
         drawing.group(group)
     if resistors:
