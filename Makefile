@@ -29,6 +29,7 @@ pytest:
 
 signoff: seq gds
 	signoff run $(CONFIG)
+	signoff run signoff/merrin_zcd.toml
 
 # ON-TIME SWEEP
 ton:
