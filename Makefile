@@ -76,3 +76,18 @@ psw-fast-low-supply: seq
 # ZERO-CURRENT CORE LAYOUT
 gds:
 	$(PYTHON_EXE) layout/zcd.py merrin_zls merrin_zcmp
+
+# SEQUENCER FLOW
+SEQ_FLOW := $(CURDIR)/build/seq_flow
+SEQ_RESULTS := $(SEQ_FLOW)/results/ihp-sg13g2/merrin_seq/base
+SEQ_REPORTS := $(SEQ_FLOW)/reports/ihp-sg13g2/merrin_seq/base
+
+.PHONY: seq-flow
+seq-flow: build/seq/merrin_seq.json
+	rm -rf $(SEQ_FLOW)
+	mkdir -p $(SEQ_FLOW)
+	$(MAKE) -C $(SEQ_FLOW) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/syn/seq_flow.mk MERRIN_ROOT=$(CURDIR) WORK_HOME=$(SEQ_FLOW) finish
+# The deck's density rules cover a whole chip (global density and 800 um tiles), so they are left to the top level.
+	klayout -b -rd in_gds=$(SEQ_RESULTS)/6_final.gds -rd report_file=$(SEQ_REPORTS)/6_drc.lyrdb \
+		-rd densityRules=false -rd threads=1 -r $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
+	PYTHONPATH=python $(PYTHON) -m merrin.seqflow $(SEQ_FLOW)

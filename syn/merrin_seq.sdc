@@ -1,0 +1,33 @@
+# CLOCKS
+# The oscillator runs at 1.28 MHz at most (code 511).
+set clk_period 781.25
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# ton_done rises at least 400 ns after the clk edge that raised ph_on, and falls a few gates after ph_on
+# falls, because the on-time block gates it with ton_en. We model it as a 20 ns pulse at 400 ns.
+create_clock -name ton_done -period $clk_period -waveform {400 420} [get_ports ton_done]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# DERATES
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORTS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# ASYNCHRONOUS CLEARS
+# en is held high through operation and released once at start-up, and a release next to a clk edge
+# only moves the first on phase by one period, so it is not timed.
+set_false_path -from [get_ports en]
+
+# zc is held low from the end of each off phase until S2's gate is high in the next one, so its
+# release never falls near a ton_done edge.
+set_false_path -from [get_ports zc]
+
+# period_end (from clk) into the ph_off clear, ton_done into the ph_on clear and ph_off into the
+# period_end clear are timed as recovery and removal against the two clocks above.

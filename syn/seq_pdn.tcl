@@ -1,0 +1,12 @@
+# SUPPLY NETS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# RAILS AND STRAPS
+# The stock grid's rings and 75.6 um straps do not fit a die this small.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {12.0} -offset {4.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
