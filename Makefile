@@ -91,4 +91,4 @@ seq-flow: build/seq/merrin_seq.json
 # The deck's density rules cover a whole chip (global density and 800 um tiles), so they are left to the top level.
 	klayout -b -rd in_gds=$(SEQ_RESULTS)/6_final.gds -rd report_file=$(SEQ_REPORTS)/6_drc.lyrdb \
 		-rd densityRules=false -rd threads=1 -r $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc
-	PYTHONPATH=python $(PYTHON) -m merrin.seqflow $(SEQ_FLOW)
+	@PYTHONPATH=python $(PYTHON) -m merrin.seqflow $(SEQ_FLOW)
