@@ -8,7 +8,7 @@ Merrin converter at the 10 uW point, short run from a preset storage voltage
 .option chgtol=1e-16
 .param count={periods}
 .csparam stop={1.5u + count*period}
-.csparam window={2*period}
+.csparam cycle={period}
 .csparam rsource={rs}
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
@@ -16,19 +16,38 @@ tran 1n $&stop 0 20n
 set filetype=binary
 write psw_lo.raw
 
-* FIGURES OVER THE LAST TWO PERIODS
-let t_end = $&stop
-let t_from = t_end - $&window
+* FIGURES OVER THE LAST TWO WHOLE CYCLES
+* The window runs between rising edges of PH_ON, because the oscillator's own period is a few percent
+* off the nominal one and a window of fixed length cuts an off phase in two.
+meas tran t_to when v(xdut.ph_on)=0.6 rise=last
+let t_back = t_to - 2.5*$&cycle
+meas tran t_from when v(xdut.ph_on)=0.6 rise=1 td=$&t_back
+let t_window = t_to - t_from
 let p_out = v(vout)*i(vcap)
 let p_drv = v(vdrv)*(-i(vdrv))
-meas tran e_out integ p_out from=$&t_from to=$&t_end
-meas tran e_drv integ p_drv from=$&t_from to=$&t_end
+let p_in = v(vin)*i(vmeas_in)
+meas tran e_out integ p_out from=$&t_from to=$&t_to
+meas tran e_drv integ p_drv from=$&t_from to=$&t_to
+meas tran e_in integ p_in from=$&t_from to=$&t_to
+meas tran q_in integ i(vmeas_in) from=$&t_from to=$&t_to
+meas tran vin_mean avg v(vin) from=$&t_from to=$&t_to
 meas tran vout_start find v(vout) at=0
-meas tran vout_end find v(vout) at=$&t_end
-let eff_pct = 100*(e_out - e_drv)/(v(vin)[0]*v(vin)[0]/$&rsource*$&window)
+meas tran vout_end find v(vout) at=$&t_to
+
+* The reservoir has not settled in a run this short, so its own energy would count as input. The figure is
+* the conversion efficiency times the source's match to R_in, which is energy over available energy once settled.
+let r_in = vin_mean*t_window/q_in
+let match = 4*$&rsource*r_in/(($&rsource + r_in)*($&rsource + r_in))
+let conv_pct = 100*(e_out - e_drv)/e_in
+let eff_pct = match*conv_pct
+let rin_kohm = r_in/1e3
+let window_us = t_window*1e6
 let edrv_pj = e_drv/2*1e12
 echo "eff_pct = $&eff_pct"
+echo "conv_pct = $&conv_pct"
+echo "rin_kohm = $&rin_kohm"
 echo "edrv_pj = $&edrv_pj"
+echo "window_us = $&window_us"
 echo "vout_start_v = $&vout_start"
 echo "vout_end_v = $&vout_end"
 .endc
