@@ -142,9 +142,13 @@ XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
 * S1 RAIL
 * LX1 rises above VIN in idle and while it rings, by up to V_out at ff and 105 C. The wells of S1P and S1PL
 * therefore sit on the higher of VIN and LX1, or their drain junctions clamp LX1 into VIN and the operating point is lost.
+* XMY3 ties the rail to VIN through both phases, because LX1 stays within a threshold of VIN for long
+* stretches and the cross-coupled pair alone then lets the rail sag below VIN, which leaves S1PL on.
 XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
 XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
-XCY vmax1 VSS cap_cmim w=40u l=40u                 $ 3.2 pF, S1PL's gate charge moves it by about 0.2 V
+XGY idle_b tie_b vmax1 VSS merrin_psw_inv
+XMY3 vmax1 tie_b VIN vmax1 sg13_hv_pmos w=10u l=0.45u
+XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF
 
 * S1 LOW-POWER PMOS DRIVER
 * The driver runs from vmax1, which equals VIN during the on phase, so the gate charge comes from the input at V_in.
