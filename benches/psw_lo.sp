@@ -8,7 +8,6 @@ Merrin converter at the 10 uW point, short run from a preset storage voltage
 .option chgtol=1e-16
 .param count={periods}
 .csparam stop={1.5u + count*period}
-.csparam cycle={period}
 .csparam rsource={rs}
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
@@ -17,10 +16,13 @@ set filetype=binary
 write psw_lo.raw
 
 * FIGURES OVER THE LAST TWO WHOLE CYCLES
-* The window runs between rising edges of PH_ON, because the oscillator's own period is a few percent
-* off the nominal one and a window of fixed length cuts an off phase in two.
+* The window runs between rising edges of PH_ON, two cycles apart as measured at the start. The
+* oscillator's own period is 10 to 20% off the nominal one over corners, and a window of fixed length
+* cuts an off phase in two.
+meas tran t_first when v(xdut.ph_on)=0.6 rise=1
+meas tran t_second when v(xdut.ph_on)=0.6 rise=2
 meas tran t_to when v(xdut.ph_on)=0.6 rise=last
-let t_back = t_to - 2.5*$&cycle
+let t_back = t_to - 2.5*(t_second - t_first)
 meas tran t_from when v(xdut.ph_on)=0.6 rise=1 td=$&t_back
 let t_window = t_to - t_from
 let p_out = v(vout)*i(vcap)
