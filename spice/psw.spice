@@ -144,16 +144,19 @@ XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
 * therefore sit on the higher of VIN and LX1, or their drain junctions clamp LX1 into VIN and the operating point is lost.
 * XMY3 ties the rail to VIN through both phases, because LX1 stays within a threshold of VIN for long
 * stretches and the cross-coupled pair alone then lets the rail sag below VIN, which leaves S1PL on.
+* It is an NMOS driven from VDRV, so it stays strong at V_in 0.5 V.
 XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
 XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
-XGY idle_b tie_b vmax1 VSS merrin_psw_inv
-XMY3 vmax1 tie_b VIN vmax1 sg13_hv_pmos w=10u l=0.45u
+XMY3 vmax1 idle_b VIN VSS sg13_hv_nmos w=10u l=0.45u
 XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF
 
 * S1 LOW-POWER PMOS DRIVER
 * The driver runs from vmax1, which equals VIN during the on phase, so the gate charge comes from the input at V_in.
+* A PMOS pull-up alone has only V_in of drive, and at V_in 0.5 V it left S1PL conducting into S2 through
+* the off phase. XMLQ, an NMOS on s13_b, turns S1PL off, and XMLP carries the gate on up to vmax1.
 XMLN g1pl s13 VSS VSS sg13_hv_nmos w=6u l=0.45u
 XMLP g1pl s13 vmax1 vmax1 sg13_hv_pmos w=20u l=0.45u
+XMLQ g1pl s13_b vmax1 VSS sg13_hv_nmos w=10u l=0.45u
 
 XCW14 g13 VSS cparasitic c=15f
 XCW15 g13h VSS cparasitic c=15f
