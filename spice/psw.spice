@@ -140,28 +140,16 @@ XG18 h_bb g13h VDRV VSS merrin_psw_inv wn=10u wp=20u $ 0.85 pF of S1H and S3H
 XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
 
 * S1 RAIL
-* LX1 rises above VIN in idle and while it rings, by up to V_out at ff and 105 C. The wells of S1P and S1PL
-* therefore sit on the higher of VIN and LX1, or their drain junctions clamp LX1 into VIN and the operating point is lost.
-* XMY3 ties the rail to VIN through both phases, because LX1 stays within a threshold of VIN for long
-* stretches and the cross-coupled pair alone then lets the rail sag below VIN, which leaves S1PL on.
-* It is an NMOS driven from VDRV, so it stays strong at V_in 0.5 V.
+* LX1 rises above VIN in idle and while it rings, by up to V_out at ff and 105 C. S1P's well therefore sits on
+* the higher of VIN and LX1, or its drain junction clamps LX1 into VIN and the operating point at ff, 105 C,
+* VDRV 2.2 V and V_out 3.0 V is lost.
 XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
 XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
-XMY3 vmax1 idle_b VIN VSS sg13_hv_nmos w=10u l=0.45u
 XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF
-
-* S1 LOW-POWER PMOS DRIVER
-* The driver runs from vmax1, which equals VIN during the on phase, so the gate charge comes from the input at V_in.
-* A PMOS pull-up alone has only V_in of drive, and at V_in 0.5 V it left S1PL conducting into S2 through
-* the off phase. XMLQ, an NMOS on s13_b, turns S1PL off, and XMLP carries the gate on up to vmax1.
-XMLN g1pl s13 VSS VSS sg13_hv_nmos w=6u l=0.45u
-XMLP g1pl s13 vmax1 vmax1 sg13_hv_pmos w=20u l=0.45u
-XMLQ g1pl s13_b vmax1 VSS sg13_hv_nmos w=10u l=0.45u
 
 XCW14 g13 VSS cparasitic c=15f
 XCW15 g13h VSS cparasitic c=15f
 XCW16 g1p VSS cparasitic c=15f
-XCW18 g1pl VSS cparasitic c=10f
 
 * S5 DELAY
 * S5 closes about 30 ns after both phases end. The ramp on delay is set by
@@ -198,7 +186,6 @@ XCW17 g5p VSS cparasitic c=3f
 XS1 VIN g13 LX1 VSS sg13_hv_nmos w=150u l=0.45u ng=30   $ 11 Ohm at lo, tt
 XS1H VIN g13h LX1 VSS sg13_hv_nmos w=180u l=0.45u ng=36
 XS1P LX1 g1p VIN vmax1 sg13_hv_pmos w=400u l=0.45u ng=80 $ carries S1 at VDRV 2.2 V and V_in 1.3 V
-XS1PL LX1 g1pl VIN vmax1 sg13_hv_pmos w=300u l=0.45u ng=60 $ 55 Ohm at V_in 1.3 V, so S1 is no source follower with HP low
 XS2 LX1 S2G VSS VSS sg13_hv_nmos w=13u l=0.45u ng=2     $ 100 Ohm minimum for the zero-current signal
 XS2H LX1 S2GH VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
