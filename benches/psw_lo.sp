@@ -6,8 +6,8 @@ Merrin converter at the 10 uW point, short run from a preset storage voltage
 
 * Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
 .option chgtol=1e-16
-.param count={periods}
-.csparam stop={1.5u + count*period}
+.param count={periods} cycle={period}
+.csparam stop={1.5u + count*cycle}
 .csparam rsource={rs}
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
