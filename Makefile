@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: gds psw-s1 psw-fast-low-supply all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -72,6 +72,12 @@ psw-s1:
 
 psw-fast-low-supply: seq
 	signoff sim $(CONFIG) psw_lo --corner ff_hot --at vdd=2.2 --at vout=3.0 --at periods=3
+
+psw-lo: seq
+	signoff sim $(CONFIG) psw_lo --corner tt --at vout=0.5,2.0 --at periods=6 -j 2
+
+psw-hi-low-vout: seq
+	signoff sim $(CONFIG) psw_lo --corner tt --at vin=1.3 --at code=400 --at hp=1 --at rs=2250 --at vout=0.5 --at period=1e-6 --at periods=6
 
 # ZERO-CURRENT CORE LAYOUT
 gds:

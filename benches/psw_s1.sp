@@ -42,7 +42,7 @@ Rrep vdda rep_drain 100k
 
 .ic v(vout)={vout} v(vin)={vin}
 .control
-save v(vin) i(vmeas) i(vl) v(lx1) v(lx2) v(xpsw.g1pl) v(ph_on)
+save v(vin) i(vmeas) i(vl) v(lx1) v(lx2) v(ph_on)
 tran 0.2n 4.4u
 meas tran q_on integ i(vmeas) from=2.4u to=4.4u
 meas tran i_peak max i(vl) from=2.4u to=4.4u
