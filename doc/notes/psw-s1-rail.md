@@ -32,6 +32,8 @@ XS1PL (300 um) was placed with its well on `vmax1` and driven from `s13` by an i
 
 XS1PL was to stay only if every run completed, so it is out again (commit 873eb4c).
 
+Even where every run completed, S1PL and its driver cost about 1.2 pJ of VDRV a cycle and 1.3 points at the 10 uW point with V_out 2.0 V (table below), which a later version must win back.
+
 ## Figures of the runs
 
 psw_s1 (stiff V_in 1.3 V, HP low, V_out 2.5 V, merrin_bgr bias, PH_ON held for 440 ns, charge drawn from VIN in the second period, no mismatch), commit 808dbc0:
@@ -42,7 +44,13 @@ psw_s1 (stiff V_in 1.3 V, HP low, V_out 2.5 V, merrin_bgr bias, PH_ON held for 4
 | ss_cold | 551.37 pC | 530.35 pC | -3.8% | 1.274 and 1.149 V |
 | ff_hot | 546.05 pC | 539.84 pC | -1.1% | 1.267 and 1.215 V |
 
-With the on-time held fixed, R_in would rise by 1.1 to 3.8% from 3.3 to 2.2 V, against the 10.1% (tt) and 14.9% (ss) of the first cut. Commit 83c9178 gave -3.7%, -3.6% and -1.4%.
+With the on-time held fixed, R_in would rise by 1.1 to 4.0% from 3.3 to 2.2 V. Commit 83c9178 gave -3.7%, -3.6% and -1.4%. The same testbench on commit 873eb4c, without S1PL, gives the figures that DR-11 describes:
+
+| corner | VDRV 3.3 V | VDRV 2.2 V | change | LX1 at the end of the on phase, 3.3 and 2.2 V |
+|---|---|---|---|---|
+| tt | 553.40 pC | 491.88 pC | -11.1% | 1.261 and 1.050 V |
+| ss_cold | 553.23 pC | 471.49 pC | -14.8% | 1.267 and 1.008 V |
+| ff_hot | 551.36 pC | 506.67 pC | -8.1% | 1.253 and 1.081 V |
 
 psw_lo at tt, six periods, figures over the last two cycles:
 
@@ -53,6 +61,8 @@ psw_lo at tt, six periods, figures over the last two cycles:
 | commit 83c9178 | 2.0 V | 66.8% | 24.19 kOhm | 17.10 pJ |
 | commit 808dbc0 | 0.5 V | 59.2% | 25.06 kOhm | 17.64 pJ |
 | commit 808dbc0 | 2.0 V | 68.0% | 25.12 kOhm | 17.48 pJ |
+| commit 873eb4c, without S1PL | 0.5 V | 60.5% | 25.11 kOhm | 16.45 pJ |
+| commit 873eb4c, without S1PL | 2.0 V | 69.3% | 25.15 kOhm | 16.28 pJ |
 
 ## Operating point of the variants
 

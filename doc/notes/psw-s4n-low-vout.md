@@ -19,6 +19,8 @@ psw_lo at tt, six periods, figures over the last two cycles. Both widths were ru
 | 40 um | 59.24% | 68.00% | 17.64 and 17.48 pJ |
 | 60 um | 59.89% | 67.77% | 18.03 and 17.69 pJ |
 
+On the netlist of commit 873eb4c, without S1PL, the 40 um S4N gave 60.51% at V_out 0.5 V and 69.32% at V_out 2.0 V.
+
 60 um gains 0.65 points at V_out 0.5 V and loses 0.23 points at V_out 2.0 V. Charging from 0.5 to 3.0 V at a constant input spends less than a tenth of its energy below 1 V, so the gain does not pay for the loss, and S4N stays at 40 um.
 
 ## Not run
