@@ -141,8 +141,7 @@ XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
 
 * S1 RAIL
 * LX1 rises above VIN in idle and while it rings, by up to V_out at ff and 105 C. S1P's well therefore sits on
-* the higher of VIN and LX1, or its drain junction clamps LX1 into VIN and the operating point at ff, 105 C,
-* VDRV 2.2 V and V_out 3.0 V is lost.
+* the higher of VIN and LX1, or its drain junction clamps LX1 into VIN.
 XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
 XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
 XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF

@@ -18,9 +18,17 @@ We ran the operating point alone from scratch copies of the generated deck:
 | commit 65a5063 without XS1P | found by source stepping, LX1 at 2.03 V |
 | S1P's well on `vmax1` (commit 873eb4c) | found by source stepping, LX1 at 1.91 V |
 
-With every switch open, LX1 and LX2 are set by the leakage of the open devices. At ff and 105 C the leakage of S4 from VOUT lifts them to about 2 V, where S1P's 400 um drain junction clamps LX1 into VIN, and the solver did not find that state. With the well on `vmax1` the clamp is gone.
+With every switch open, LX1 and LX2 are set by the leakage of the open devices. At ff and 105 C the leakage of S4 from VOUT lifts them to about 2 V, where S1P's 400 um drain junction clamps LX1 into VIN. With the well on `vmax1` the clamp is gone and the operating point was found.
 
-Note that this operating point stays marginal. The variants listed in the last section flip between found and lost with changes that do not touch the clamp, and we did not find what decides it.
+The clamp is not the whole cause. The sense nodes `lx1_high`, `lx2_low` and `armed` are latches with keepers and have no defined state while every switch is open. Scratch operating points with a nodeset on these three nodes gave:
+
+| netlist | nodeset at VSS | no nodeset | nodeset at VDRV |
+|---|---|---|---|
+| commit 65a5063 | not run | fails | found |
+| commit 808dbc0 | fails | fails | found |
+| commit 873eb4c | found | found | not run |
+
+The nodesets are not proposed for the testbench. They show that the operating point at this corner turns on the start of the sense latches as well as on S1P's junction, and we did not pin the cause down further.
 
 ## S1PL with its driver on `vmax1`
 
@@ -84,5 +92,5 @@ The resistors are not proposed as a fix. They only show that the result turns on
 ## Still open
 
 - S1's low-power half has no PMOS, so DR-11 stands.
-- The ff_hot operating point must be made robust before S1PL goes back in. A likely place to look is the bistable nodes of the cell that have no defined state with every switch open (the keeper latches on the sense nodes, the S4 latch and the shifters).
+- The ff_hot operating point must be made robust before S1PL goes back in, most likely by giving the sense latches a defined state while every switch is open.
 - The R_in row with HP low was not run.

@@ -4,7 +4,7 @@ S5P's well and gate-off level sit on `vmax`, the higher of VDRV and VOUT. These 
 
 ## ff, 105 C, VDDA = VDRV = 2.2 V, V_out 3.0 V
 
-The 10 uW point (V_in 0.5 V, code 36, three periods) lost its operating point on commit 65a5063. The cause was S1P's well at VIN (see the note on the S1 rail). On commit 873eb4c, with S1P's well on `vmax1`, the run completed.
+The 10 uW point (V_in 0.5 V, code 36, three periods) lost its operating point on commit 65a5063, through S1P's well at VIN and the undefined start of the sense latches (see the note on the S1 rail). On commit 873eb4c, with S1P's well on `vmax1`, the run completed.
 
 | figure, last two cycles | value |
 |---|---|
