@@ -26,7 +26,7 @@ R_in is 24% above the 25.25 kOhm source. The on phase at this corner and supply 
 
 ## Hi point from V_out 0.5 V at tt
 
-V_in 1.3 V, code 400, HP high, R_s 2.25 kOhm, V_out preset to 0.5 V. The run on commit 83c9178, which still had S1PL, stopped with "timestep too small" at 6.277 us. The nodes that moved in the last steps were the oscillator's comparator output `cmpl`, 20 ns ahead of a clock edge, with the power stage idle. The figures below cover the two half-rate cycles before the stop (1.205 to 5.279 us). The run on commit 873eb4c stopped in the same way at 1.186 us, before the first on phase, so it has no figures.
+V_in 1.3 V, code 400, HP high, R_s 2.25 kOhm, V_out preset to 0.5 V. The run on commit 83c9178, which still had S1PL, stopped with "timestep too small" at 6.277 us. The nodes that moved in the last steps were the oscillator's comparator output `cmpl`, 20 ns ahead of a clock edge, with the power stage idle. The figures below cover the two half-rate cycles before the stop (1.205 to 5.279 us). The run on commit 873eb4c stopped with "timestep too small" at 1.186 us, with the power stage idle and the first clock edge due, so it has no figures. Its saved nodes do not show which block failed.
 
 | figure, two half-rate cycles | value |
 |---|---|
