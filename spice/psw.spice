@@ -138,6 +138,14 @@ XG16 h_b h VDRV VSS merrin_psw_inv wn=3u wp=6u
 XG17 h h_bb VDRV VSS merrin_psw_inv wn=3u wp=6u
 XG18 h_bb g13h VDRV VSS merrin_psw_inv wn=10u wp=20u $ 0.85 pF of S1H and S3H
 XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
+
+* S1 RAIL
+* LX1 rises above VIN in idle and while it rings, by up to V_out at ff and 105 C. S1P's well therefore sits on
+* the higher of VIN and LX1, or its drain junction clamps LX1 into VIN.
+XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
+XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
+XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF
+
 XCW14 g13 VSS cparasitic c=15f
 XCW15 g13h VSS cparasitic c=15f
 XCW16 g1p VSS cparasitic c=15f
@@ -176,7 +184,7 @@ XCW17 g5p VSS cparasitic c=3f
 * Widths are about 1.5 times the tt optimum of conduction plus gate energy.
 XS1 VIN g13 LX1 VSS sg13_hv_nmos w=150u l=0.45u ng=30   $ 11 Ohm at lo, tt
 XS1H VIN g13h LX1 VSS sg13_hv_nmos w=180u l=0.45u ng=36
-XS1P LX1 g1p VIN VIN sg13_hv_pmos w=400u l=0.45u ng=80  $ carries S1 at VDRV 2.2 V and V_in 1.3 V
+XS1P LX1 g1p VIN vmax1 sg13_hv_pmos w=400u l=0.45u ng=80 $ carries S1 at VDRV 2.2 V and V_in 1.3 V
 XS2 LX1 S2G VSS VSS sg13_hv_nmos w=13u l=0.45u ng=2     $ 100 Ohm minimum for the zero-current signal
 XS2H LX1 S2GH VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
