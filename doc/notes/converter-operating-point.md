@@ -8,3 +8,17 @@ The first whole-converter runs failed in four ways. Each was fixed in the testbe
 - The same settings did not hold at the hi point, where runs stopped at an edge after 2 to 8 us whatever the step limit. The KLU solver with steps of at most 0.5 ns ran the hi point through at -40 C and 2.2 V, where the default solver had stopped.
 
 A fifth fault was in the drift testbench itself. Its reset between the two runs also cleared the list of saved vectors, so the reference run wrote every node of the circuit, 1.6 GB a point, which would have filled the disk over the 27 points. The list is now given again after the reset, and each raw file is 2 MB.
+
+## Hi point at ss_cold
+
+The hi point at ss_cold still finds no operating point. We ran the operating point alone (a 2 ns transient from the presets, scratch copies of conv_hi) to narrow it down:
+
+| case at ss_cold (VDRV 2.2 V) | operating point |
+|---|---|
+| `op` with no presets, HP high or low, code 400 or 36 | found |
+| presets of the reservoir and the storage capacitor only | fails, every node NaN |
+| oscillator latch presets only | found |
+| all presets with V_out 2.1 V in place of 2.5 V | found |
+| all presets, with node sets at VDRV on the sense nodes and the zero-current latch of the power stage | fails |
+
+So the operating point fails only when the storage capacitor is preset above VDRV. Then the S4 latch and drivers on VOUT, the S5 rail selector (both PMOS off while VOUT and VDRV are within a threshold) and the level shifters on VDRV all start from states that the presets leave undefined. The first singular node named is in the PH_ON level shifter, but every node ends as NaN, so the name says little. We have not yet found which state to define, and eff_hi at ss_cold has no figure until we do.
