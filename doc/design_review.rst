@@ -101,13 +101,13 @@ The first cut was reviewed by reading its netlists and by short runs of its bloc
    * - DR-11
      - HP low, V_in 1.3 V, VDRV 2.2 V: S1's low-power half is an NMOS source follower, and R_in rises 10 to 15%.
      - serious
-     - A PMOS in the low-power half, driven from VIN, was designed and run in a block bench, but is not in this netlist (see the results).
-     - Not covered yet (pending row dr11_s1_pmos).
+     - A PMOS in the low-power half was run with three well and gate rails. Each lost the operating point at ff, 105 C, VDRV 2.2 V and V_out 3.0 V or loaded the input at the 10 uW point, so it is not in this netlist (see the results). S1's high-power PMOS now has its well at the higher of VIN and LX1.
+     - ``make psw-s1``; not met (pending row dr11_s1_pmos).
    * - DR-12
      - Off bits of the oscillator DAC leak 44 pA each at ff and 105 C, and f/code has an offset at low codes.
      - serious
      - A steered DAC and current-mode comparators were designed and run in the oscillator bench, but are not in this netlist (see the results).
-     - Not covered yet (pending row dr12_osc).
+     - The project rows osc_flatness and rin_code4_drift, both missed (pending list).
    * - DR-13
      - The on-time copy has no cascode, so ton moves 3.5% from 3.3 to 2.2 V.
      - serious
@@ -121,7 +121,7 @@ The first cut was reviewed by reading its netlists and by short runs of its bloc
    * - DR-15
      - Every "timestep too small" starts with one failed Newton solve at a comparator-to-logic edge.
      - serious
-     - The S5 delay lost its feedback loop. The on-time and zero-current comparators drive logic through stages of defined current with no feedback. The oscillator's edges are not repaired in this netlist.
+     - The S5 delay lost its feedback loop. The on-time and zero-current comparators drive logic through stages of defined current with no feedback, and the on-time output is a current-limited cascode into a current-starved inverter. Three versions of oscillator edge stages were run and none was kept (see the results).
      - Every converter row at every corner.
    * - Case 1
      - Hi point at V_out 0.5 V: the off phase needs up to 1.14 us, the clock cuts it with current flowing, and S5 burns the rest.
@@ -137,12 +137,12 @@ The first cut was reviewed by reading its netlists and by short runs of its bloc
      - With VDRV 2.2 V and V_out 3.0 V, S5's PMOS is 0.8 V forward into its well on VDRV.
      - serious
      - S5P's well and gate-off level come from the higher of VDRV and VOUT, through a cross-coupled selector and a level shifter.
-     - Not run at that point in this netlist (pending row case3_s5_rail).
+     - psw_lo at ff, 105 C, VDRV 2.2 V and V_out 3.0 V (see the results).
    * - Case 4
      - Three FCODE bits are never set in any bench.
      - serious
-     - An oscillator bench that sets every bit alone was written with the reworked oscillator.
-     - Not covered in this netlist (pending row dr12_osc).
+     - The bench osc_codes sets codes 4, 5, 6, 8, 16, 32, 64, 128, 256 and 511 with the reference as bias, at every corner.
+     - osc_flatness, missed (pending list).
    * - Case 5
      - The S2 replica, shifted down with the ground branch, cannot track S2 over VDRV.
      - serious
@@ -177,6 +177,21 @@ Case 5
 Case 6
    ``make zcd-release`` at V_out 2.0 V and V_in 0.2 to 0.5 V at every corner, without mismatch: no early trip. The comparator needs 40 to 50 ns from release, so at low V_in the trip comes late instead (-37% of peak at V_in 0.2 V, tt).
 
-DR-11, DR-12, case 1, case 3 and case 4
-   Repairs were designed and run on branches of their own (a PMOS in S1's low-power half driven from VIN, a steered oscillator DAC with current-mode comparators, a sequencer whose off phase runs to zero current with a backup on LX1), but none passed its converter runs, so none is in this netlist. Their figures are in the pending list.
+Case 3
+   psw_lo at ff, 105 C, VDRV = VDDA = 2.2 V and V_out 3.0 V, three periods: the storage capacitor gains about 17 pC a cycle, the efficiency is 61.65% (conversion 62.4%), and LX2's junctions conduct only for about 2 ns as each off phase starts and 1.5 ns after S4 opens (power-stage branch, commit 873eb4c). The run needed S1P's well moved to the higher of VIN and LX1. The hi point from V_out 0.5 V gave no settled figure: one run stopped at 6.28 us at the oscillator's low comparator after two cycles at 52.2%, and on the final netlist a run stopped at 1.19 us. Once S5 closes it draws under 0.1 pC a cycle from VIN.
+
+DR-11
+   psw_s1 (S1 and S3 with the inductor, V_in 1.3 V, HP low) from VDRV 3.3 to 2.2 V: without a PMOS in the low-power half the charge a cycle changes by -11.1% (tt), -14.8% (ss_cold) and -8.1% (ff_hot). With a PMOS whose rail is tied by an NMOS and turned off by an NMOS it changes by -3.2%, -3.8% and -1.1%, but the operating point at ff, 105 C, VDRV 2.2 V and V_out 3.0 V was lost again, so the PMOS is out (note on the S1 rail).
+
+S4 at V_out 0.5 V
+   S4N is 40 um (40.7 Ohm at V_out 0.5 V). psw_lo at tt gives 59.24% at V_out 0.5 V and 68.00% at 2.0 V with 40 um, and 59.89% and 67.77% with 60 um, so 40 um stays (note on S4N at low V_out).
+
+DR-12 and case 4
+   osc_codes, biased by the reference, f per code against code 128: -2.2 to +9.1% at tt, -2.7 to +8.1% at ss_cold and -1.7 to +19.7% at ff_hot, highest at code 4 in each. rin_code4 at ff_hot gives a drift of the timing part of R_in at code 4 of -4.3%, -9.2% and -11.4% at 105 C and 2.2, 3.3 and 3.6 V. A steered DAC with current-mode comparators was run on a branch of its own but stopped the 10 uW point, so the first-cut DAC stays.
+
+DR-15
+   The on-time block's new output stage let the 10 uW point at reltol 1e-3 run through its first whole cycle; the run then stopped at the oscillator's high comparator (7.44 us). Oscillator edge stages with a standard-cell latch ran two whole cycles and stopped at the third clock edge as the latch flipped. The versions and their stops are in the note on the oscillator's edge stages. Every converter row still runs at reltol 1e-4.
+
+Case 1
+   A sequencer in which the off phase always runs to zero current, with a backup on LX1, was designed and run on a branch of its own but let the reverse current reach 90% of peak, so this netlist still ends a late off phase at the clock edge (pending row dr3_missed_trip).
 
