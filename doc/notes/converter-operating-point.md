@@ -19,6 +19,9 @@ The hi point at ss_cold still finds no operating point. We ran the operating poi
 | presets of the reservoir and the storage capacitor only | fails, every node NaN |
 | oscillator latch presets only | found |
 | all presets with V_out 2.1 V in place of 2.5 V | found |
+| all presets with V_out 2.3 V | fails |
+| all presets with V_out 2.9 V | found |
+| all presets, node sets on the S4 latch (q4 at VOUT) and on vmax | fails |
 | all presets, with node sets at VDRV on the sense nodes and the zero-current latch of the power stage | fails |
 
-So the operating point fails only when the storage capacitor is preset above VDRV. Then the S4 latch and drivers on VOUT, the S5 rail selector (both PMOS off while VOUT and VDRV are within a threshold) and the level shifters on VDRV all start from states that the presets leave undefined. The first singular node named is in the PH_ON level shifter, but every node ends as NaN, so the name says little. We have not yet found which state to define, and eff_hi at ss_cold has no figure until we do.
+So the operating point fails only when the storage capacitor is preset a little above VDRV, by less than a PMOS threshold, where neither PMOS of the S5 rail selector conducts and the S4 latch's hold-off device (gate at VDRV, source at VOUT) sits in weak inversion. Then the S4 latch and drivers on VOUT, the S5 rail selector (both PMOS off while VOUT and VDRV are within a threshold) and the level shifters on VDRV all start from states that the presets leave undefined. The first singular node named is in the PH_ON level shifter, but every node ends as NaN, so the name says little. We have not yet found which state to define, and eff_hi at ss_cold has no figure until we do.
