@@ -2,7 +2,7 @@
 
 Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and presents a fixed input resistance R_in = 2L/(ton^2 f) to the rectifier, set by the frequency code alone, while it charges a 10 uF storage capacitor between 0.5 and 3.0 V. Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
-The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, and the power stage's S5 got its own rail. Nothing is drawn yet, the converter still stops at the slow corner, and several figures are open (see the results below and `signoff/pending`).
+The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, and the power stage's S5 and S1P got rails of their own. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. The converter still finds no operating point at the slow corner's hi point, the 100-cycle runs of the 10 uW point outlast their time limit, and several figures are open (see the results below and `signoff/pending`).
 
 ```
  VIN ──S1──┬── LX1 ──L── LX2 ──┬──S4── VOUT        S5 damps L while idle
