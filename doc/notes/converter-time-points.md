@@ -24,3 +24,17 @@ The stops we traced on the way:
 - the reworked oscillator's direction latch at the lo point at ss_cold (31.2 us), which is why that oscillator is not in this netlist
 
 Reltol 1e-3 and larger steps therefore stay out until the oscillator's edges are repaired.
+
+## After the on-time output stage and with the drawn core
+
+We counted the points again on scratch copies of conv_lo (25 us) and conv_hi (6 us) from the operating point at tt, reltol 1e-4, with the bench's own step limits.
+
+| run | netlist | points a period |
+|---|---|---|
+| 10 uW point | schematics, first-cut on-time output | 3,547 and 3,496 |
+| 10 uW point | drawn level shifter and comparator, extracted | 3,995 and 3,951 |
+| 0.74 mW point, 0.5 ns steps | drawn core, extracted | 2,964 and 2,957 |
+| 0.74 mW point, 2 ns steps | schematics, oscillator edge stages (not kept) | 1,423 to 1,443 |
+| 0.74 mW point, 5 ns steps | schematics, oscillator edge stages (not kept) | 1,193 to 1,201 |
+
+At the 10 uW point about 640 points lie within 20 ns of the clock edge, 960 within 20 ns of the end of the on phase and 820 within 20 ns of the zero-current trip, so the three edges take 2,400 of the 3,500. The extracted core adds about 12%, from its larger node capacitances. Steps of 2 and 5 ns at the hi point would halve its cost, but a 34 us run with 5 ns steps stopped at 1.66 us where the 6 us run had not, so they are not used. Reltol 1e-3 cuts the points within 20 ns of the three edges to about 970 (see the note on the oscillator's edge stages), but the runs still stop at the oscillator's latch.
