@@ -12,4 +12,4 @@ The rules are now these:
 
 OFF_DONE is a new port, placed last so that the existing port order is kept. The power stage gets the matching port, also placed last.
 
-An Icarus run of the RTL alone (a throwaway testbench, not kept) stepped through each rule: a clock during the off phase kept it and started nothing, OFF_DONE and ZC each ended it, a clock during the on phase moved to the off phase, and a second clock during that forced off phase kept it. The synthesized netlist has 13 cells. No self-checking sequencer testbench or reset test is in this worktree, so neither was run.
+An Icarus run of the RTL alone (a throwaway testbench, not kept) stepped through each rule: a clock during the off phase kept it and started nothing, OFF_DONE and ZC each ended it, a clock during the on phase moved to the off phase, and a second clock during that forced off phase kept it. The synthesized netlist has 13 cells. No self-checking sequencer testbench or reset test existed then, so neither was run on that version.
