@@ -22,6 +22,8 @@ The hi point at ss_cold still finds no operating point. We ran the operating poi
 | all presets with V_out 2.3 V | fails |
 | all presets with V_out 2.9 V | found |
 | all presets, node sets on the S4 latch (q4 at VOUT) and on vmax | fails |
+| V_out 2.5 V, scratch power stage without the S4 hold-off device | fails |
+| V_out 2.5 V, scratch power stage with vmax tied to VOUT by its selector | fails |
 | all presets, with node sets at VDRV on the sense nodes and the zero-current latch of the power stage | fails |
 
-So the operating point fails only when the storage capacitor is preset a little above VDRV, by less than a PMOS threshold, where neither PMOS of the S5 rail selector conducts and the S4 latch's hold-off device (gate at VDRV, source at VOUT) sits in weak inversion. Then the S4 latch and drivers on VOUT, the S5 rail selector (both PMOS off while VOUT and VDRV are within a threshold) and the level shifters on VDRV all start from states that the presets leave undefined. The first singular node named is in the PH_ON level shifter, but every node ends as NaN, so the name says little. We have not yet found which state to define, and eff_hi at ss_cold has no figure until we do.
+So the operating point fails only when the storage capacitor is preset a little above VDRV, by less than a PMOS threshold, where neither PMOS of the S5 rail selector conducts and the S4 latch's hold-off device (gate at VDRV, source at VOUT) sits in weak inversion. Then the S4 latch and drivers on VOUT, the S5 rail selector (both PMOS off while VOUT and VDRV are within a threshold) and the level shifters on VDRV all start from states that the presets leave undefined. The first singular node named is in the PH_ON level shifter, but every node ends as NaN, so the name says little. The two scratch power stages rule out the S5 rail selector and the hold-off device on their own. Other PMOS devices on VOUT take VDRV-level gates (the S4 latch's pull-up, for one), and each of them sits in weak inversion in this band. We have not yet found which state to define, and eff_hi at ss_cold has no figure until we do.
