@@ -16,26 +16,31 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Every figure is from the schematics (no block is drawn yet) and names the run that made it. `sim` is `signoff sim` on the bench at the points given, with the circuits and settings of this commit unless the row says otherwise; "first cut" marks a figure of the earlier netlist that this commit has not yet reproduced.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone: the run started on commit a21e46d (stopped after its converter, R_in and on-time runs had finished, because function_typ was not yet on the pending list) or the run on the commit that this README describes. `sim` is `signoff sim` on the bench at the points given.
 
-| row | limit | figure | where | run |
-|---|---|---|---|---|
-| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | sim, conv_hi at tt (window of 89 periods), and the same figure in the sign-off run of `.ci/run` on commit eb97c0b |
-| eff_hi | at least 70% | 85.9% | tt | sim, conv_hi at tt, the same run (VDRV 35.1 pJ a period, body diodes under 1 ns a period) |
-| eff_hi | at least 70% | 82.9% (R_in 2867 Ohm, which the fast passives move by design) | ff_hot | the sign-off run of `.ci/run` on commit eb97c0b |
-| eff_hi | at least 70% | no figure | ss_cold | sim, conv_hi at ss_cold: no operating point ("timestep too small" at the initial time point) |
-| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure in the sign-off run | all | a 100-cycle run takes longer than its 80-minute limit; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
-| ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | block benches ref_start, blk_ton, blk_zcd |
-| rin_drift | -8% to +8% | -0.81% to +3.40% | 20 of the 27 points seen: every tt and ss_cold point but two, and ff_hot at -40 C, 2.2 and 3.3 V | the sign-off run of `.ci/run` on commit eb97c0b; tt at -40 C and 3.6 V and ff_hot at -40 C and 3.6 V stop with "timestep too small" near 1 us, ss_cold at -40 C and 2.2 V finds no operating point |
-| zcd_residual | -10% to +15% | -17.7% to +4.9% | tt, V_out 1.0 and 3.0 V, ten samples | sim, zcd (second cycle from the operating point); one sample at 1.0 V failed its operating point |
-| ref_startup | at most 200 us | 96.8 to 138.5 us | every corner, 30 samples each | sim, ref_start |
-| ref_stability | at least 55 deg | 62.5 to 83.9 deg | every corner, 30 samples each | sim, ref_loop |
-| zcmp_loop_gain (project) | at most 0.9 | 0.43 to 0.75 | every corner, 10 samples each | sim, zcd_loop |
-| ton_typ (project) | 418 to 462 ns | 439.3 ns (1 MHz), 440.4 ns (90 kHz) | tt | sim, blk_ton |
-| ton drift with VDDA | | -0.45% at most from 2.2 to 3.6 V | every corner and temperature | sim, blk_ton (`make ton`) |
-| eff_1u (stretch) | at least 40% | not yet run to the end | tt | |
-| model_agreement, model_charge | | not built | | |
-| seq_bench, seq_reset, seq_routed, seq_slack | | not built | | |
+| row | limit | figure | where | netlist | run |
+|---|---|---|---|---|---|
+| function_typ | 2045 to 2500 Ohm | 2634.8 Ohm (missed) | tt | extracted | CI on a21e46d, conv_hi (99 periods) |
+| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | schematic | CI on eb97c0b |
+| eff_hi | at least 70% | 78.07% at tt, 76.11% at ff_hot (R_in 3279.9 Ohm) | tt, ff_hot | extracted | CI on a21e46d |
+| eff_hi | at least 70% | no figure | ss_cold | extracted | CI on a21e46d: no operating point with V_out preset a little above VDRV (note on the converter's operating point) |
+| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure | all | extracted | a 100-cycle run needs about two hours of CPU, and its limit is 45 minutes; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
+| ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_zcd |
+| rin_drift | -8% to +8% | -6.71% to +7.03% | the 19 points that gave a figure | extracted | CI on a21e46d; ff_hot at -40 C and 27 C with 3.6 V stopped with "timestep too small" near 6.3 us, ss_cold at -40 C with 2.2 and 3.6 V found no operating point, and ff_hot at 105 C and at 27 C, 3.3 V had not finished when the run was stopped |
+| zcd_residual | -10% to +15% | -17.9% (1.0 V) and -31.5% (3.0 V) without mismatch | tt | extracted | sim, zcd |
+| zcd_block (drawn core) | -10% to +15% | -14.8%/-30.4% at tt, -20.5%/-39.8% at ss_cold, -14.2%/-26.6% at ff_hot (V_out 1.0/3.0 V) | every corner | extracted | `signoff run signoff/merrin_zcd.toml`; DRC, LVS and extraction pass |
+| ref_startup | at most 200 us | 96.8 to 138.5 us | every corner, 30 samples each | schematic | sim, ref_start |
+| ref_stability | at least 55 deg | 62.5 to 83.9 deg | every corner, 30 samples each | schematic | sim, ref_loop |
+| zcmp_loop_gain (project) | at most 0.9 | 0.43 to 0.75 on the schematic; no value extracted | every corner, 10 samples each | schematic | sim, zcd_loop (the bench reads device currents by instance name) |
+| ton_typ (project) | 418 to 462 ns | 438.3 to 438.4 ns (1 MHz), 439.9 ns (90 kHz) | tt | schematic | sim, blk_ton |
+| ton drift with VDDA | | 0.37% at most from 2.2 to 3.6 V | every corner and temperature | schematic | `make ton` |
+| osc_flatness (project) | -3% to +3% | -2.2 to +9.1% (tt), -2.7 to +8.1% (ss_cold), -1.7 to +19.7% (ff_hot) | codes 4 to 511 | schematic | sim, osc_codes |
+| rin_code4_drift (project) | -8% to +8% | -11.4% to +2.9% | ff_hot, nine points | schematic | sim, rin_code4 |
+| seq_reset | 0 outputs | 0 | tt | RTL | sim, seq_rtl (Icarus) |
+| seq_routed | 0 violations | 0 | tt | routed | sim, seq_flow |
+| seq_slack | at least 0 ns | 0.2042 ns (hold, fast corner) to 201.1 ns | slow and fast library corners | routed | sim, seq_flow |
+| eff_1u (stretch) | at least 40% | no figure | tt | extracted | CI on a21e46d: "timestep too small" at 1.96 ms of the 40-cycle run |
+| model_agreement, model_charge, seq_bench | | not built | | | |
 
 ## Blocks
 
@@ -74,12 +79,12 @@ During the off phase LX1 sits at -I_L R_on(S2). The level shifter lifts LX1 and 
 
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice, Yosys (with read_slang), Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs these tools on the machine: ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and a Python with its klayout module in `$PYTHON_EXE`, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
 Two commands do all the work:
 
 - `make typ` builds the sequencer and runs the converter at typical at both operating points, printing the efficiency, R_in, the cycle count and the control power.
-- `make test` runs the pytest tests of the measurement scripts, then `signoff run signoff/merrin.toml`, whole, over every corner and mismatch sample.
+- `make test` runs the pytest tests of the measurement scripts, draws the zero-current core (`make gds`), then runs `signoff run signoff/merrin.toml` and `signoff run signoff/merrin_zcd.toml`, whole, over every corner and mismatch sample.
 
 `.ci/run` installs what it uses (make and rsync from Debian, NumPy and pytest from PyPI into `build/venv`), builds the sequencer, runs `make test` and prints the pending list.
 
@@ -110,14 +115,15 @@ Efficiency is the energy into the storage capacitor, less the energy drawn from 
 
 Every run uses Gear integration with reltol 1e-4, a charge tolerance of 1e-16 and 100 iterations a time point, which let the lo-point runs take 20 ns steps in idle stretches. A 100 GOhm shunt from every node to ground (rshunt) lets the operating point of the whole converter converge. It adds at most a few nA to the supplies, and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line (see the note on on-time drift). The converter benches set the oscillator's direction latch for the operating point (see the note on the converter's operating point), and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
-ngspice restarts a failed Newton solve from the failed iterate, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names. Reltol 1e-3 and 20 ns steps at the hi point still stop within 2 us at the oscillator's and on-time comparator's edges, so the settings above stay.
+ngspice restarts a failed Newton solve from the failed iterate, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names. With the on-time block's new output stage, reltol 1e-3 runs the 10 uW point through its first whole cycle and then stops at the oscillator's latch, and steps of 2 or 5 ns at the hi point did not hold over a 34 us run, so the settings above stay (notes on the oscillator's edge stages and on time points).
 
 ## What is checked and what is not
 
 - Kind models does not check that the corners are there, that the blocks are transistors, or that a figure comes from a simulation. The corners are the three locked ones (tt, ss_cold, ff_hot, with the kit's wcs and bcs passive corners at the extremes). Every bench includes `spice/merrin.spice` or a block file, and the sign-off tool replaces every listed cell with its schematic and loads the kit's device models. The post script reads only the raw file that ngspice wrote in the same run, and checks the presets at its first point.
-- The level shifter and comparator are drawn by `layout/zcd.py` (`make gds`, which writes build/gds/) and configured for their own sign-off in `signoff/merrin_zcd.toml`, but that configuration is not run in CI yet: its first run failed DRC and LVS and its bench gave no value (see the pending list and the layout note). zcd_residual is therefore judged on the schematics of both cells. Plots of both drawn cells are `doc/zls.png` and `doc/zcmp.png`.
-- The model, the sequencer's own benches and flow, and the planted faults are not built yet. They stand on the pending list.
-- The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`, `psw-s1`, `psw-fast-low-supply`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
+- The level shifter and comparator are drawn by `layout/zcd.py` (`make gds`, which writes build/gds/), with the comparator's input pair and load and the level shifter's followers, sources and replica stacks common-centroid with dummies. Both cells are DRC and LVS clean in `signoff/merrin_zcd.toml`, and every row of both configurations simulates them extracted (capacitance only). The reference is not drawn, so the drawn core's own row cannot pass yet. Plots of both cells are `doc/zls.png` and `doc/zcmp.png`.
+- The sequencer's reset test (`benches/seq_reset.sv`, Icarus, bench seq_rtl) and its route through the kit's stock OpenROAD flow (`make seq-flow`, bench seq_flow) run in CI. The flow's DRC runs the platform's deck without its density rules, which cover a whole chip (global density and 800 um tiles); they are left to the top level. The self-checking bench around the converter model is not built, because the model is not.
+- Three faults are planted as patches in `tests/faults/`: a mistyped timing capacitor in the on-time block (caught by ton_typ), a dropped EN clear in the sequencer (caught by seq_reset) and a Via1 pad below the Metal1 minimum area in the layout script (caught by DRC). The fault that must move a figure of the model waits for the model.
+- The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`, `psw-s1`, `psw-fast-low-supply`, `psw-lo`, `psw-hi-low-vout`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
 
 ## Documents
 

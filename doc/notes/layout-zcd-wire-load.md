@@ -56,3 +56,7 @@ The row is still missed. The comparator's delay budget was set on schematic load
 - Neighbouring devices could be joined on Metal1 and Metal2 directly instead of through the tracks.
 
 Note that the sign-off row also fails while merrin_bgr has no layout, because the bench includes it.
+
+## Effect on the converter
+
+With both cells extracted, conv_hi at tt (sign-off run started on commit a21e46d) gave R_in 2634.8 Ohm against the specification's 2045 to 2500 Ohm, and 78.07% efficiency against 85.9% on the schematics. The off phase grew from 260 to 294 ns over the first 30 periods, and the current at its end went from -0.33 to -0.79 mA, 30% of the 2.59 mA peak. When S2 and S4 open on a reverse current, LX1 rises until S1's body diode takes the current back to the input, so the mean input current falls and R_in rises. The fix belongs to the zero-current path rather than the layout alone: the replica's lead T_d (about 40 ns, N L / R_off) was sized for the schematic's loop delay, and the drawn wiring adds about 14 ns in the comparator and 7 to 11 ns at the followers.
