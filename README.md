@@ -16,30 +16,30 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone: the run started on commit a21e46d (stopped after its converter, R_in and on-time runs had finished, because function_typ was not yet on the pending list) or the run on the commit that this README describes. `sim` is `signoff sim` on the bench at the points given.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c7a317b (5,040 s on 8 cores, exit 0, SIGNOFF OPEN for both configurations, pytest 56 passed); the commits after it change only documents and the pending reasons. `sim` is `signoff sim` on the bench at the points given. 
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
-| function_typ | 2045 to 2500 Ohm | 2634.8 Ohm (missed) | tt | extracted | CI on a21e46d, conv_hi (99 periods) |
+| function_typ | 2045 to 2500 Ohm | 2634.8 Ohm (missed) | tt | extracted | CI, conv_hi (99 periods) |
 | function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | schematic | CI on eb97c0b |
-| eff_hi | at least 70% | 78.07% at tt, 76.11% at ff_hot (R_in 3279.9 Ohm) | tt, ff_hot | extracted | CI on a21e46d |
-| eff_hi | at least 70% | no figure | ss_cold | extracted | CI on a21e46d: no operating point with V_out preset a little above VDRV (note on the converter's operating point) |
-| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure | all | extracted | a 100-cycle run needs about two hours of CPU, and its limit is 45 minutes; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
+| eff_hi | at least 70% | 78.07% at tt, 76.11% at ff_hot (R_in 3279.9 Ohm) | tt, ff_hot | extracted | CI |
+| eff_hi | at least 70% | no figure | ss_cold | extracted | CI: no operating point with V_out preset a little above VDRV (note on the converter's operating point) |
+| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure | all | extracted | CI: ended by the 45-minute limit at every corner, since a 100-cycle run needs about two hours of CPU; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_zcd |
-| rin_drift | -8% to +8% | -6.71% to +7.03% | the 19 points that gave a figure | extracted | CI on a21e46d; ff_hot at -40 C and 27 C with 3.6 V stopped with "timestep too small" near 6.3 us, ss_cold at -40 C with 2.2 and 3.6 V found no operating point, and ff_hot at 105 C and at 27 C, 3.3 V had not finished when the run was stopped |
-| zcd_residual | -10% to +15% | -17.9% (1.0 V) and -31.5% (3.0 V) without mismatch | tt | extracted | sim, zcd |
+| rin_drift | -8% to +8% | -6.71% (ss_cold, -40 C, 3.3 V) to +7.03% (tt, 105 C, 2.2 V) | the 23 points that gave a figure | extracted | CI; ff_hot at -40 C and 27 C with 3.6 V stopped with "timestep too small", ss_cold at -40 C with 2.2 and 3.6 V found no operating point |
+| zcd_residual | -10% to +15% | -36.1% to -8.6% (tt, 16 runs), -39.9% to -20.5% (ss_cold, 4), -39.8% to -10.7% (ff_hot, 6) | V_out 1.0 and 3.0 V, 10 samples each | extracted | CI; 34 of the 60 runs found no operating point |
 | zcd_block (drawn core) | -10% to +15% | -14.8%/-30.4% at tt, -20.5%/-39.8% at ss_cold, -14.2%/-26.6% at ff_hot (V_out 1.0/3.0 V) | every corner | extracted | `signoff run signoff/merrin_zcd.toml`; DRC, LVS and extraction pass |
-| ref_startup | at most 200 us | 96.8 to 138.5 us | every corner, 30 samples each | schematic | sim, ref_start |
-| ref_stability | at least 55 deg | 62.5 to 83.9 deg | every corner, 30 samples each | schematic | sim, ref_loop |
+| ref_startup | at most 200 us | 96.8 to 105.4 us (tt, 30 samples in CI); 96.8 to 138.5 us over every corner | every corner, 30 samples each | schematic | CI (the row runs at tt) and sim, ref_start |
+| ref_stability | at least 55 deg | 74.9 to 80.4 deg (tt, 10 samples in CI); 62.5 to 83.9 deg over every corner | every corner | schematic | CI and sim, ref_loop |
 | zcmp_loop_gain (project) | at most 0.9 | 0.43 to 0.75 on the schematic; no value extracted | every corner, 10 samples each | schematic | sim, zcd_loop (the bench reads device currents by instance name) |
-| ton_typ (project) | 418 to 462 ns | 438.3 to 438.4 ns (1 MHz), 439.9 ns (90 kHz) | tt | schematic | sim, blk_ton |
+| ton_typ (project) | 418 to 462 ns | 438.3 to 439.9 ns; ton_power 521.0 nW; ton_idle_low at most 0.001 mV | tt | schematic | CI, blk_ton |
 | ton drift with VDDA | | 0.37% at most from 2.2 to 3.6 V | every corner and temperature | schematic | `make ton` |
-| osc_flatness (project) | -3% to +3% | -2.2 to +9.1% (tt), -2.7 to +8.1% (ss_cold), -1.7 to +19.7% (ff_hot) | codes 4 to 511 | schematic | sim, osc_codes |
-| rin_code4_drift (project) | -8% to +8% | -11.4% to +2.9% | ff_hot, nine points | schematic | sim, rin_code4 |
-| seq_reset | 0 outputs | 0 | tt | RTL | sim, seq_rtl (Icarus) |
-| seq_routed | 0 violations | 0 | tt | routed | sim, seq_flow |
-| seq_slack | at least 0 ns | 0.2042 ns (hold, fast corner) to 201.1 ns | slow and fast library corners | routed | sim, seq_flow |
-| eff_1u (stretch) | at least 40% | no figure | tt | extracted | CI on a21e46d: "timestep too small" at 1.96 ms of the 40-cycle run |
+| osc_flatness (project) | -3% to +3% | -2.2 to +9.1% (tt), -2.7 to +8.1% (ss_cold), -1.7 to +19.7% (ff_hot) | codes 4 to 511 | schematic | CI, osc_codes |
+| rin_code4_drift (project) | -8% to +8% | -11.38% (ff_hot, 105 C, 3.6 V) to +5.06% (ss_cold, -40 C, 2.2 V); 2 of 27 outside | every corner, nine points each | schematic | CI, rin_code4 |
+| seq_reset | 0 outputs | 0 | tt | RTL | CI, seq_rtl (Icarus) |
+| seq_routed | 0 violations | 0 | tt | routed | CI, seq_flow |
+| seq_slack | at least 0 ns | 0.2042 ns (hold, fast corner) to 201.1 ns | slow and fast library corners | routed | CI, seq_flow |
+| eff_1u (stretch) | at least 40% | no figure | tt | extracted | CI: "timestep too small" at 1.96 ms of the 40-cycle run (on commit a21e46d, the same circuits) |
 | model_agreement, model_charge, seq_bench | | not built | | | |
 
 ## Blocks
@@ -92,22 +92,25 @@ Two commands do all the work:
 
 Each bench is a plain ngspice deck under `benches/`. The converter decks share `benches/rig.spice`, which holds the rectifier (a Thevenin source at 2 V_in with R_s equal to the target R_in and its 10 nF reservoir), the 220 uH inductor with 21.1 Ohm, the 10 uF storage capacitor (both capacitors preset), the supplies from `{vdd}` and `{vddd}`, and the control inputs through 1 kOhm. The efficiency, R_in, control power, cycle count, body-diode time and zero-current residual are computed from the raw files by `python/merrin/converter.py`, which the benches run as their post script.
 
-| bench | deck | prints | rows | runs | CPU time of one run |
-|---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | about 57 min at tt |
-| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | over 80 min (time-out); a five-period run took 292 s at tt |
-| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | not yet seen to finish; time-out 45 min |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | about 8 min (two runs of 8.3 us from a stiff source) |
-| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | about 2.2 min for the earlier 24 us run, now 16.5 us |
-| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 90 | about 1.5 s |
-| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 30 | about 1 s |
-| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | under a minute |
-| zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 30 | a few seconds |
-| blk_zcd, zcd_replica, ref_offset, ref_out, no_trip, supply_order | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton) | | under 2 min each |
+| bench | deck | prints | rows | runs | time of one run | total |
+|---|---|---|---|---|---|---|
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 65.5 min (tt); ss_cold stops at its operating point | 127 min |
+| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit; a 100-cycle run needs about two hours) | 135 min |
+| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 32.9 min, then "timestep too small" | 33 min |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 3.8 to 10.8 min | 232 min |
+| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.3 to 3.1 min | 107 min |
+| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 0.5 to 0.8 min | 17 min |
+| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 0.9 min | 2.5 min |
+| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.4 min | 1.2 min |
+| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.2 min |
+| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 10 | under 0.1 min | 0.1 min |
+| zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 10 | under 0.1 min (no value on the extracted cell) | 0.3 min |
+| seq_rtl | benches/seq_reset.sv (Icarus) | unknowns, cycles, samples | seq_reset | 1 | under 0.1 min | under 0.1 min |
+| seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 1.0 min | 1.0 min |
+| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 42 s for its spec group |
+| blk_zcd, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
 
-The CPU times were taken with six to nine simulations at once on 8 cores, which slows each one by about half. A hi-point period costs about 2,800 time points and a lo-point period about 3,500, most of them at the switching edges, where reltol 1e-4 sets the step.
-
-The whole sign-off run is far over its budget of 150 CPU minutes, and it is held under CI's 120 minutes by the time-outs of the converter decks (100 minutes for conv_hi, 80 for conv_lo). The last `.ci/run`, from a clean clone of commit bc272e5 on 8 cores, took 4,813 s (4,800 s of it in the spec group) and ended SIGNOFF OPEN (pytest 47 passed); its three lo-point runs were ended by their 80-minute limit, the hi point found no operating point at ss_cold, 5 of the 27 rin runs and 33 of the 60 residual runs gave no value. The decks print no CPU time, so the CPU column above still comes from the runs named in it (the one before, on commit eb97c0b, took 5,255 s), and was not measured again in that run.
+Times are from the CI run on commit c7a317b. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files, which is close to its CPU time, because the decks print no CPU time of their own. The runs add up to about 660 CPU minutes against the budget of 150, and the converter and R_in runs take 630 of them. The whole `.ci/run` took 5,040 s, 4,952 s of it in the spec group of signoff/merrin.toml.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
