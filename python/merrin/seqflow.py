@@ -29,6 +29,14 @@ def read_text(path):
         raise ReportError(f"{path}: {error.strerror or error}") from None
 
 
+def parsed(path, parse, failure):
+    """The file at path as parse reads it, with parse's own failure as a ReportError."""
+    try:
+        return parse(read_text(path))
+    except failure as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
 def metric(metrics, key, path):
     value = metrics.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -38,10 +46,7 @@ def metric(metrics, key, path):
 
 def route_counts(log_folder):
     path = log_folder / "5_2_route.json"
-    try:
-        metrics = json.loads(read_text(path))
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
+    metrics = parsed(path, json.loads, json.JSONDecodeError)
     if not isinstance(metrics, dict):
         raise ReportError(f"{path}: not a table of metrics")
     routing = metric(metrics, "detailedroute__route__drc_errors", path)
@@ -53,10 +58,7 @@ def route_counts(log_folder):
 def drc_count(report_folder):
     """Items in KLayout's report database, each weighted by its multiplicity."""
     path = report_folder / "6_drc.lyrdb"
-    try:
-        root = ElementTree.fromstring(read_text(path))
-    except ElementTree.ParseError as error:
-        raise ReportError(f"{path}: {error}") from None
+    root = parsed(path, ElementTree.fromstring, ElementTree.ParseError)
     items = root.find("items")
     if root.tag != "report-database" or items is None:
         raise ReportError(f"{path}: not a KLayout report database")
