@@ -295,3 +295,55 @@ def test_residual_command_fails_when_nothing_is_left(tmp_path, monkeypatch, caps
 def test_suffixes_of_resistance():
     assert converter._number("25.25k") == pytest.approx(25250)
     assert converter._number("2273") == 2273
+
+
+# SETTINGS AGAINST A REFERENCE RUN
+
+def settings_waves(out_watt=600e-6, turn_off=99e-9, last_period_watt=None):
+    """Four whole 11 us periods, each with an on phase, an off phase that zc ends, and the triangle current."""
+    period, rise = 11e-6, 440e-9
+    waves = triangle_waves(turn_off=turn_off, period=period, cycles=5)
+    time = waves["time"]
+    phase = time % period
+    power = np.full_like(time, out_watt)
+    if last_period_watt is not None:
+        power[time >= 4 * period] = last_period_watt
+    waves.update({
+        "v(xdut.clk)": square(time, period=period, delay=-1e-9),
+        "v(xdut.ph_on)": np.where((phase > 1e-9) & (phase < rise), VDDD, 0.0),
+        "v(xdut.ph_off)": np.where((phase >= rise) & (phase < rise + turn_off), VDDD, 0.0),
+        "v(xdut.zcd)": np.where((phase > rise + turn_off - 10e-9) & (phase < rise + turn_off + 5e-9), VDDD, 0.0),
+        "v(vout)": np.full_like(time, 2.0),
+        "i(vcap)": power / 2.0,
+    })
+    return waves
+
+
+def test_energy_of_each_period():
+    energies = converter.period_energies(settings_waves(out_watt=100e-6))
+    assert energies == pytest.approx([1.1e-9] * 4, rel=1e-3)
+
+
+def test_compare_finds_the_worst_period():
+    found = converter.compare_runs(settings_waves(), settings_waves(last_period_watt=603e-6))
+    assert found["energy_dev_pct"] == pytest.approx(0.5, abs=0.01)
+    assert found["residual_dev_pp"] == pytest.approx(0.0, abs=0.01)
+    assert (found["periods_ref"], found["cycles_ref"], found["cycles_new"]) == (4, 4, 4)
+
+
+def test_compare_is_signed_against_the_reference_in_both_orders():
+    low, high = settings_waves(), settings_waves(last_period_watt=660e-6)
+    assert converter.compare_runs(low, high)["energy_dev_pct"] == pytest.approx(10.0, abs=0.05)
+    assert converter.compare_runs(high, low)["energy_dev_pct"] == pytest.approx(100 * (1 - 600 / 660), abs=0.05)
+
+
+def test_compare_reads_the_residual_shift_in_points_of_peak():
+    found = converter.compare_runs(settings_waves(turn_off=99e-9), settings_waves(turn_off=88e-9))
+    assert found["residual_dev_pp"] == pytest.approx(10.0, abs=0.3)
+
+
+def test_compare_of_a_run_without_switching_fails():
+    flat = settings_waves()
+    flat["v(xdut.s2g)"] = np.zeros_like(flat["time"])
+    with pytest.raises(converter.MeasureError, match="never rises"):
+        converter.compare_runs(settings_waves(), flat)

@@ -174,6 +174,37 @@ def residuals(waves, gate="v(xdut.s2g)", current="i(vl)"):
     return found
 
 
+# SETTINGS AGAINST A REFERENCE RUN
+
+def period_energies(waves, clock="v(xdut.clk)"):
+    """Energy into the storage capacitor in each whole clock period, in J."""
+    time = vector(waves, "time")
+    edges = clock_edges(waves, clock)
+    power = vector(waves, "v(vout)") * vector(waves, "i(vcap)")
+    return [integral(time, power, begin, end) for begin, end in zip(edges[:-1], edges[1:])]
+
+
+def compare_runs(reference, candidate):
+    """Worst period-by-period departure of a candidate run from a reference run of the same deck."""
+    energy = [period_energies(one) for one in (reference, candidate)]
+    residual = [residuals(one) for one in (reference, candidate)]
+    periods = min(len(one) for one in energy)
+    turnoffs = min(len(one) for one in residual)
+    if periods == 0 or turnoffs == 0:
+        raise MeasureError("the runs share no whole period or no turn-off of S2")
+    ratio = [abs(new / old - 1) for old, new in zip(energy[0][:periods], energy[1][:periods])]
+    shift = [abs(new - old) for old, new in zip(residual[0][:turnoffs], residual[1][:turnoffs])]
+    cycles = [charge_cycles(one, len(clock_edges(one, "v(xdut.clk)"))) for one in (reference, candidate)]
+    return {
+        "energy_dev_pct": 100 * max(ratio),
+        "residual_dev_pp": max(shift),
+        "periods_ref": len(energy[0]),
+        "periods_new": len(energy[1]),
+        "cycles_ref": cycles[0][0],
+        "cycles_new": cycles[1][0],
+    }
+
+
 # COMMAND
 
 def _number(text):
@@ -186,7 +217,7 @@ def _number(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m merrin.converter")
-    parser.add_argument("measure", choices=["efficiency", "drift", "residual"])
+    parser.add_argument("measure", choices=["efficiency", "drift", "residual", "compare"])
     parser.add_argument("raw", nargs="+", help="raw files, relative to $SIGNOFF_DIR where it is set")
     parser.add_argument("--vin", type=float, help="half the Thevenin voltage of the rectifier")
     parser.add_argument("--rs", type=_number, help="the rectifier's source resistance")
@@ -212,6 +243,10 @@ def _measure(args, waves):
         raise MeasureError("--vin and --vout (or SIGNOFF_VOUT) are needed")
     for one in waves:
         check_presets(one, args.vin, float(vout))
+    if args.measure == "compare":
+        if len(waves) != 2:
+            raise MeasureError("compare takes two raw files: the reference run, then the candidate")
+        return [f"{name} = {value:.6g}" for name, value in compare_runs(*waves).items()]
     if args.measure == "residual":
         found = residuals(waves[0])
         if len(found) <= args.skip:
