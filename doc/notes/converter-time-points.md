@@ -14,7 +14,7 @@ All were run with six to nine simulations at once on 8 cores, reltol 1e-4, and s
 
 ## Why every failed solve ends the run
 
-A stop with "timestep too small" began, in every case we traced, with one Newton solve that failed at an edge. We traced them by rerunning to the stop with every node saved from shortly before it (`save all` and a start time on the tran line) and reading which nodes moved in the last accepted points. ngspice does not restore the last accepted solution after a failed solve. It cuts the step by eight and starts again from the failed iterate, and its own device models recover from that because they predict their junction voltages from their state history. The kit's PSP models are OSDI devices, which take their voltages from the failed iterate and apply no voltage limiting, so every retry fails down to steps of 1e-20 s. The element that the message names is only the last to fail.
+A stop with "timestep too small" began, in every case we traced, with one Newton solve that failed at an edge. We traced them by rerunning to the stop with every node saved from shortly before it (`save all` and a start time on the tran line) and reading which nodes moved in the last accepted points. ngspice does not restore the last accepted solution after a failed solve. It cuts the step by eight and starts again from the failed iterate. No device starts the retry from a prediction either: this build is configured with the predictor, which compiles out the built-in devices' own extrapolation, and the prediction is cleared before any device reads it. The kit's PSP models are OSDI devices, which take their voltages from the failed iterate and apply no voltage limiting, so every retry fails down to steps of 1e-20 s. The element that the message names is only the last to fail.
 
 The stops we traced on the way:
 
