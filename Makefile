@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: typ-hi typ-lo gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -18,8 +18,18 @@ build/seq/merrin_seq.spice: build/seq/merrin_seq.json python/merrin/seqnet.py
 	PYTHONPATH=python $(PYTHON) -m merrin.seqnet $< $(CELLS_SPICE) $@
 
 # CONVERTER AT TYPICAL
-typ: seq
-	signoff sim $(CONFIG) conv_hi conv_lo --corner tt
+# Short runs from the presets, printed as typ_hi and typ_lo. The 100-cycle runs of conv_hi and conv_lo are the sign-off.
+TYP_PERIODS_HI := 30
+TYP_PERIODS_LO := 18
+
+typ: seq gds
+	$(MAKE) -j 2 typ-hi typ-lo
+
+typ-hi:
+	signoff sim $(CONFIG) typ_hi --corner tt --at periods=$(TYP_PERIODS_HI)
+
+typ-lo:
+	signoff sim $(CONFIG) typ_lo --corner tt --at periods=$(TYP_PERIODS_LO)
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

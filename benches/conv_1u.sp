@@ -11,4 +11,5 @@ save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) 
 tran 1n 2.75m 0 100n
 set filetype=binary
 write conv_1u.raw
+rusage totaltime tranpoints accept rejected
 .endc

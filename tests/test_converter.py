@@ -107,6 +107,14 @@ def test_reservoir_that_never_settles_fails():
         converter.efficiency(converter_waves(reservoir=reservoir), 1.3, 2273, 10e-9)
 
 
+def test_short_run_needs_its_own_least_cycles():
+    waves = converter_waves(cycles=16)
+    with pytest.raises(converter.MeasureError, match="fewer than 20"):
+        converter.efficiency(waves, 1.3, 2273, 10e-9)
+    figures, _ = converter.efficiency(waves, 1.3, 2273, 10e-9, least_cycles=10)
+    assert figures["window_cycles"] == 15
+
+
 def test_input_resistance_and_control_power():
     waves = converter_waves(input_ohm=2000.0)
     assert converter.input_resistance(waves, 5e-6, 50e-6) == pytest.approx(2000.0)

@@ -225,6 +225,7 @@ def main(argv=None):
     parser.add_argument("--reservoir", type=_number, default=10e-9)
     parser.add_argument("--cycles", type=int, default=100, help="periods counted for the cycle figure")
     parser.add_argument("--skip", type=int, default=0, help="turn-offs of S2 left out at the start of a residual run")
+    parser.add_argument("--least-cycles", type=int, default=20, help="settled whole cycles that an efficiency window must hold")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -266,7 +267,7 @@ def _measure(args, waves):
             values.append(input_resistance(one, edges[2], edges[-1]))
         return [f"rin_own_ohm = {values[0]:.6g}", f"rin_ref_ohm = {values[1]:.6g}", f"drift_pct = {100 * (values[0] / values[1] - 1):.6g}"]
     one = waves[0]
-    figures, (start, stop) = efficiency(one, args.vin, args.rs, args.reservoir)
+    figures, (start, stop) = efficiency(one, args.vin, args.rs, args.reservoir, least_cycles=args.least_cycles)
     good, periods = charge_cycles(one, args.cycles)
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines += [f"rin_ohm = {input_resistance(one, start, stop):.6g}", f"ctrl_uw = {control_power(one, start, stop):.6g}",
