@@ -9,12 +9,12 @@ Both settings ran the same scratch copies of conv_lo (165 us, 20 ns steps) and c
 | point | corner | periods | energy, worst period | residual, worst turn-off | charge cycles, gear and trap | points a period, gear and trap |
 |---|---|---|---|---|---|---|
 | 10 uW | tt | 14 | 0.055% | 0.052 | 14 and 14 | 3,960 and 2,952 |
-| 10 uW | ss_cold | 11 | 0.076% | 0.030 | 11 and 11 | 4,296 and 3,200 |
+| 10 uW | ss_cold | 13 | 0.076% | 0.030 | 13 and 13 | 4,296 and 3,200 |
 | 10 uW | ff_hot | 18 | 0.034% | 0.090 | 17 and 17 | 3,520 and 2,593 |
 | 0.74 mW | tt | 15 | 0.156% | 0.117 | 14 and 14 | 2,955 and 1,682 |
 | 0.74 mW | ss_cold | 12 | 0.120% | 0.038 | 11 and 11 | 3,443 and 1,916 |
 | 0.74 mW | ff_hot | 19 | 0.094% | 0.033 | 17 and 17 | 2,504 and 1,449 |
 
-Trap takes 0.74 to 0.75 of gear's points at the 10 uW point and 0.56 to 0.58 at the 0.74 mW point, where its step cap is also twice as long. Every departure is within the 0.5% of energy and 0.5% of peak that we set as the bar. The ss_cold run of the 10 uW point holds 11 whole periods in its 165 us, one short of the 12 we aimed at, because the oscillator runs at about 73 kHz there.
+Trap takes 0.74 to 0.75 of gear's points at the 10 uW point and 0.56 to 0.58 at the 0.74 mW point, where its step cap is also twice as long. Every departure is within the 0.5% of energy and 0.5% of peak that we set as the bar. The 10 uW point at ss_cold ran for 185 us, because its oscillator runs at about 73 kHz there and 165 us held only 11 whole periods.
 
 The hi point at ss_cold found its operating point with V_out preset at 2.5 V and VDRV at 2.2 V once KLU was gone, with trap and with gear, and it charged in 11 of its 12 periods (the first period starts the converter).
