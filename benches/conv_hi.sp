@@ -5,7 +5,8 @@ Merrin converter at the 0.74 mW point, 100 cycles
 .include rig.spice
 
 * Trapezoidal steps of up to 1 ns hold at this point, where 2 ns steps stopped or skipped cycles.
-.csparam stop={1u + periods/(code*2.5k)}
+.param count={periods}
+.csparam stop={1u + count/(code*2.5k)}
 
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)

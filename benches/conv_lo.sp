@@ -6,7 +6,8 @@ Merrin converter at the 10 uW point, 100 cycles
 
 * Idle stretches take steps of up to 20 ns, which converge with a charge tolerance of 1e-16.
 .option chgtol=1e-16
-.csparam stop={1u + periods/(code*2.5k)}
+.param count={periods}
+.csparam stop={1u + count/(code*2.5k)}
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
 tran 1n $&stop 0 20n

@@ -154,6 +154,71 @@ The first cut was reviewed by reading its netlists and by short runs of its bloc
      - x2 is preset high, the gain stage is cut by the run signal and x1 is held by the blanking sink, so the stage starts every off phase from reset.
      - ``make zcd-release``.
 
+Review of the drawn core and the corner work
+--------------------------------------------
+
+The third landing was reviewed by reading its netlists and layout script, by rerunning its benches, and by scratch runs of the whole converter on the extracted and the schematic core at every corner. A second reader then worked cases through the changed plan on paper (DR-23 to DR-25). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - zcd_block at tt, V_out 3.0 V, extracted: 63 ns from the replica's crossing to S2's gate against a 41 ns lead, residual -30%. Every stage ran at nanoamps into tens of femtofarads, so the delay also changed by sqrt(3) between the two V_out points.
+     - fatal
+     - Followers idling while zcd_en is high and at full current from the on-time flag, a low-gain preamplifier of defined current, full bias in the preamplifier and decision stage from the flag or ph_off to the end of the off phase, buffered copies of S2's gate for the replica stacks, T_d sized to the extracted delay.
+     - zcd_block and the project rows of its loop delay and supply current, zcd_residual.
+   * - DR-17
+     - The comparator's offset sigma of 4.2 mV (pair 50 um², load 5 um²) alone fills the residual window at 2.6 sigma.
+     - serious
+     - The preamplifier's input pair and load carry the 200 um² of matching, and its gain divides the decision stage's offset.
+     - zcd_residual with 10 samples, the offset printed by zcd_loop.
+   * - DR-18
+     - The drawn core was one row about 450 um long with a Metal3 track for each net: 2.9 pF of wiring, 15 to 50 fF on signal nodes, about 1.27 uA from VDDA at 90 kHz.
+     - serious
+     - Compact cells: matched groups in two rows with point symmetry and dummies, stages beside each other on Metal1 and Metal2, R_off folded, a small enable shifter.
+     - signoff's wiring figures of both cells, and the supply current on the extracted block bench.
+   * - DR-19
+     - The oscillator's comparator tails follow the code, their slow outputs drive a NOR latch on VDDD that flips within one step, and its short bit switches leak when hot.
+     - serious
+     - Comparators into drivers of fixed current, the direction state set and cleared on both nodes with no latch regenerating at the boundary, long bit switches.
+     - osc_flatness and rin_code4_drift at every corner, and every converter run.
+   * - DR-20
+     - Hi point, ss_cold, VDRV 2.2 V, V_out 2.5 V: PMOS devices on VOUT and on the higher rail take VDRV-level gates and sit half on, so the S4 latch and the rail selector have no defined state. KLU also failed the operating point at ss_cold.
+     - serious
+     - Every PMOS on VOUT or the higher rail takes its gate from a level shifter in that domain, and the selector has a defined state in the dead band. No converter deck uses KLU.
+     - eff_hi and rin_drift at ss_cold, the hi point at ss_cold with V_out 2.3, 2.5 and 2.9 V.
+   * - DR-21
+     - Hi point from V_out 0.5 V: 15 of 16 off phases cut by the clock at 42 to 48% of peak, half rate, 43.6%.
+     - serious
+     - The off phase runs to zero current, a clock edge inside it starts no on phase, a clock edge in the on phase ends it into an off phase, and a lost trip ends on a backup from LX1.
+     - The hi point from V_out 0.5 V, ``make dr3``.
+   * - DR-22
+     - The first off phase after EN at V_out 0.5 V trips 18 ns in with 95% of peak flowing.
+     - serious
+     - Removed at its cause in the comparator (see the results).
+     - The first off phase's residual at V_out 0.5 and 3.0 V.
+   * - DR-23
+     - The control-rail split left the level shifter and comparator less than their followers, bias and switched wiring draw, about 4.9 uW in all.
+     - serious
+     - Followers at full current only from the on-time flag, 270 nA for both drawn cells with their edges and wiring, the reference at 1.6 uW, 3.85 uW in all.
+     - ctrl_power, and the two cells' current on the extracted block bench.
+   * - DR-24
+     - The CPU table needed 1,500 points a lo period where 3,500 to 4,000 were measured.
+     - serious
+     - Trapezoidal integration, the table rebuilt on measured costs within 75 minutes on 8 cores, and the 30-minute aim recorded as missed.
+     - The README's bench table from the sign-off run, and the CI time.
+   * - DR-25
+     - R_off of 3.25 MOhm rppd settles with a time constant of 200 to 300 ns, so I_off is a few tens of percent low at the earliest trip (ff_hot, 3.0 V).
+     - serious
+     - R_off of about 2 MOhm, enabled early enough that I_off has settled within 0.5% at the earliest trip, shown by a transient.
+     - A transient of I_off on the block bench at every corner, zcd_residual.
+
 Results for the first cut's findings
 ------------------------------------
 
