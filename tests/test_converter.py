@@ -159,6 +159,22 @@ def test_cycle_with_off_phase_before_on_phase_is_not_counted():
     assert converter.charge_cycles(phase_waves(swapped=(1, 4)), 100) == (4, 6)
 
 
+def test_overshooting_trip_counts_at_half_the_logic_rail():
+    """The trip ramps to 1.5 V and ph_off falls as it passes 0.65 V, between half the rail and half its peak."""
+    time = np.arange(0, 3 * PERIOD, 0.05e-9)
+    phase = time % PERIOD
+    clock = square(time, delay=0.02e-6)
+    on = np.where((phase > 0.05e-6) & (phase < 0.45e-6), VDDD, 0.0)
+    off_end = 0.7e-6
+    off = np.where((phase >= 0.45e-6) & (phase < off_end), VDDD, 0.0)
+    trip = np.clip((phase - (off_end - 0.65 / 0.25 * 1e-9)) * 0.25e9, 0.0, 1.5)
+    trip = np.where(phase < off_end + 10e-9, trip, 0.0)
+    waves = {"time": time, "v(xdut.clk)": clock, "v(xdut.ph_on)": on, "v(xdut.ph_off)": off, "v(xdut.zcd)": trip}
+    assert converter.charge_cycles(waves, 100) == (0, 2)
+    waves["v(vddd)"] = np.full_like(time, VDDD)
+    assert converter.charge_cycles(waves, 100) == (2, 2)
+
+
 def test_only_the_first_periods_are_counted():
     assert converter.charge_cycles(phase_waves(), 3) == (3, 3)
 

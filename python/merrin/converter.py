@@ -124,7 +124,10 @@ def charge_cycles(waves, most=100, clock="v(xdut.clk)"):
     """Clock periods, of the first `most`, in which an on phase is followed by an off phase that zc ends."""
     time = vector(waves, "time")
     edges = clock_edges(waves, clock)[: most + 1]
-    level = lambda name: vector(waves, name).max() / 2
+    # Logic levels are read at half the logic rail, because ZCD overshoots VDDD by up to 0.2 V at its edge and
+    # a level at half its own peak then falls after the ph_off edge that it causes.
+    rail = vector(waves, "v(vddd)").mean() if "v(vddd)" in waves else None
+    level = lambda name: rail / 2 if rail is not None else vector(waves, name).max() / 2
     on_rise = crossings(time, vector(waves, "v(xdut.ph_on)"), level("v(xdut.ph_on)"))
     on_fall = crossings(time, vector(waves, "v(xdut.ph_on)"), level("v(xdut.ph_on)"), rising=False)
     off_rise = crossings(time, vector(waves, "v(xdut.ph_off)"), level("v(xdut.ph_off)"))
