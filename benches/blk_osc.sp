@@ -32,6 +32,9 @@ XOSC vdda vddd vss vref ib f0 f1 f2 f3 f4 f5 f6 f7 f8 clk merrin_osc
 XLN load clk vss vss sg13_lv_nmos w=0.74u l=0.13u
 XLP load clk vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 
+* The direction state is preset, because the operating point of an astable circuit is its unstable balance.
+.ic v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
+
 .control
 * CODE 36
 tran 5n 110u 0 20n
@@ -39,8 +42,10 @@ let half = v(vddd)[0]/2
 meas tran pa when v(clk)=$&half rise=2
 meas tran pb when v(clk)=$&half rise=6
 meas tran ia avg i(vsupa) from=pa to=pb
+meas tran idd avg i(vsupd) from=pa to=pb
 let f36_khz = 4/(pb - pa)/1e3
 let ivdda_na = -ia*1e9
+let ivddd_na = -idd*1e9
 
 * CODE 6
 alterparam b2=1
@@ -69,7 +74,8 @@ let f400_khz = 8/(pb - pa)/1e3
 let f36_khz = tran1.f36_khz
 let f6_khz = tran2.f6_khz
 let ivdda_na = tran1.ivdda_na
-print f6_khz f36_khz f400_khz ivdda_na
+let ivddd_na = tran1.ivddd_na
+print f6_khz f36_khz f400_khz ivdda_na ivddd_na
 .endc
 
 .end

@@ -49,7 +49,8 @@ XCWI ibosc vss cparasitic c=15f
 .ic v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
 
 .control
-* One run per code, three whole periods after the first
+* One run per code, three whole periods after the first. Steps stop at 20 ns, as in the converter decks, because
+* a direction edge takes about 20 ns and a longer step across it fails its Newton solve.
 let codes = vector(10)
 compose codes values 4 5 6 8 16 32 64 128 256 511
 let fpc = vector(10)
@@ -61,6 +62,9 @@ while k < 10
   let t_period = 1/(c*2.5k)
   let t_stop = 4.6*t_period
   let t_max = t_period/400
+  if t_max > 20n
+    let t_max = 20n
+  end
   tran $&t_max $&t_stop 0 $&t_max
   let half = v(vddd)[0]/2
   meas tran pa when v(clk)=$&half rise=2

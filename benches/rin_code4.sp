@@ -47,11 +47,11 @@ XCWR vref vss cparasitic c=20f
 
 .control
 * R_in = 2 L / (ton^2 f), ton from the third pulse (fine steps) and f from the second and
-* third clock periods (coarse steps, after the pulses)
+* third clock periods (20 ns steps, after the pulses)
 tran 1n 13.5u 0 2n
 let half = v(vddd)[0]/2
 meas tran ton trig v(ton_en) val=$&half rise=3 targ v(ton_done) val=$&half rise=3
-tran 20n 270u 0 100n
+tran 20n 270u 0 20n
 let half = v(vddd)[0]/2
 meas tran period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
 
@@ -62,7 +62,7 @@ option temp=27
 tran 1n 13.5u 0 2n
 let half = v(vddd)[0]/2
 meas tran ton trig v(ton_en) val=$&half rise=3 targ v(ton_done) val=$&half rise=3
-tran 20n 270u 0 100n
+tran 20n 270u 0 20n
 let half = v(vddd)[0]/2
 meas tran period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
 

@@ -14,13 +14,13 @@ XMS3 dac F3 tap3 VSS sg13_hv_nmos w=0.5u l=4u
 XMB4 tap4 IB VSS VSS sg13_hv_nmos w=8u l=8u ng=16
 XMS4 dac F4 tap4 VSS sg13_hv_nmos w=0.5u l=4u
 XMB5 tap5 IB VSS VSS sg13_hv_nmos w=16u l=8u ng=32
-XMS5 dac F5 tap5 VSS sg13_hv_nmos w=1u l=4u
+XMS5 dac F5 tap5 VSS sg13_hv_nmos w=0.5u l=4u
 XMB6 tap6 IB VSS VSS sg13_hv_nmos w=32u l=8u ng=64
-XMS6 dac F6 tap6 VSS sg13_hv_nmos w=1u l=4u
+XMS6 dac F6 tap6 VSS sg13_hv_nmos w=0.5u l=4u
 XMB7 tap7 IB VSS VSS sg13_hv_nmos w=64u l=8u ng=128
-XMS7 dac F7 tap7 VSS sg13_hv_nmos w=2u l=4u ng=2
+XMS7 dac F7 tap7 VSS sg13_hv_nmos w=0.5u l=4u
 XMB8 tap8 IB VSS VSS sg13_hv_nmos w=128u l=8u ng=256
-XMS8 dac F8 tap8 VSS sg13_hv_nmos w=4u l=4u ng=4 $ keeps tap8 above 0.1 V at 160 nA, ss and -40 C
+XMS8 dac F8 tap8 VSS sg13_hv_nmos w=1u l=4u $ keeps tap8 above 0.1 V at 160 nA, ss and -40 C
 XCWD dac VSS cparasitic c=5f
 XCWI IB VSS cparasitic c=5f
 
@@ -29,9 +29,9 @@ XCWI IB VSS cparasitic c=5f
 XMPD dac dac VDDD VDDD sg13_hv_pmos w=16u l=4u ng=4 $ wide for headroom at code 511, ss and -40 C
 XMPC ramp dac VDDD VDDD sg13_hv_pmos w=16u l=4u ng=4 $ charges with I
 XMPN sinkref dac VDDD VDDD sg13_hv_pmos w=16u l=4u ng=4
-XMNN sinkref sinkref VSS VSS sg13_hv_nmos w=4u l=4u
-XMNS sinkd sinkref VSS VSS sg13_hv_nmos w=8u l=4u $ 2I, so the net discharge is I; one finger keeps sinkd light
-XMNT tailref sinkref VSS VSS sg13_hv_nmos w=4u l=4u
+XMNN sinkref sinkref VSS VSS sg13_hv_nmos w=32u l=4u ng=2
+XMNS sinkd sinkref VSS VSS sg13_hv_nmos w=64u l=4u ng=4 $ 2I, so the net discharge is I; weak inversion to code 511 keeps it saturated at the low level
+XMNT tailref sinkref VSS VSS sg13_hv_nmos w=32u l=4u ng=2
 XMPT tailref tailref VDDA VDDA sg13_hv_pmos w=2u l=4u
 XCWP dac VSS cparasitic c=2f
 XCWS sinkref VSS cparasitic c=2f
@@ -40,18 +40,18 @@ XCWT tailref VSS cparasitic c=2f
 * SINK SWITCH
 * A switch rather than steering to a dump: sinkd then never sits above the ramp, so no charge is pumped into
 * it while the direction nodes cross.
-XMSW ramp down sinkd VSS sg13_hv_nmos w=1u l=0.45u
+XMSW ramp down sinkd VSS sg13_hv_nmos w=2u l=0.45u
 XCWK sinkd VSS cparasitic c=1f
 
 * TIMING CAPACITOR
-XRS ramp rc VSS rppd w=0.5u l=88u $ about 47 kOhm, steps the ramp by 2IR at each turn against the fixed delay
-XCOSC rc VSS cap_cmim w=15.1u l=15.1u
+XRS ramp rc VSS rppd w=0.5u l=45u $ about 24 kOhm, steps the ramp by 2IR at each turn against the fixed delay
+XCOSC rc VSS cap_cmim w=15.35u l=15.35u $ 354 fF, trimmed for 2.5 kHz per code at tt
 XCWR ramp VSS cparasitic c=3f
 
 * LOW LEVEL
 XMLN lowref IB VSS VSS sg13_hv_nmos w=20u l=8u ng=40 $ 25 nA, half of IB
-XMLD lowref lowref VDDA VDDA sg13_hv_pmos w=1u l=8u
-XMLP low lowref VDDA VDDA sg13_hv_pmos w=1u l=8u
+XMLD lowref lowref VDDD VDDD sg13_hv_pmos w=1u l=8u $ from VDDD, the cheaper rail
+XMLP low lowref VDDD VDDD sg13_hv_pmos w=1u l=8u
 XRL low VSS VSS rppd w=0.5u l=100u b=156 $ about 8 MOhm, low level about 0.21 V in proportion to VREF
 XCWL low VSS cparasitic c=2f
 
