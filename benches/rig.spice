@@ -46,6 +46,6 @@ Rf8 f8_s f8 1k
 
 Xdut vin lx1 lx2 vout vdda vdrv vddd 0 en hp f0 f1 f2 f3 f4 f5 f6 f7 f8 merrin
 
-* The oscillator starts discharging from just above its low level. Its latch is set for the operating point, because the
-* simulator otherwise finds the latch balanced and the ramp still, a point that noise would leave at once.
+* The oscillator starts discharging from just above its low level. Its direction state is set for the operating point,
+* because its only DC solution is the balance of its loop with the ramp still, a point that noise would leave at once.
 .ic v(vinr)={vin} v(vstore)={vout} v(xdut.xosc.down)={vddd} v(xdut.xosc.up)=0 v(xdut.xosc.ramp)=0.3

@@ -1,6 +1,6 @@
 # Oscillator: comparator overshoot and f/code slope
 
-This records an attempt on a reworked oscillator that was run on a branch of its own and is not in this netlist; spice/osc.spice is still the first cut. The commits named below are on that branch.
+This records an attempt on a reworked oscillator that was run on a branch of its own and is not in this netlist. spice/osc.spice now holds the circuit of the note on the fixed-current boundary. The commits named below are on that branch.
 
 ## What failed
 

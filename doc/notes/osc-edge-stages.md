@@ -1,6 +1,6 @@
 # Oscillator: edge stages into logic on VDDD
 
-This records an attempt that was run and is not in this netlist. spice/osc.spice is still the first cut.
+This records an attempt that was run and is not in this netlist. spice/osc.spice now holds the circuit of the note on the fixed-current boundary.
 
 ## What was tried
 
@@ -35,4 +35,4 @@ At reltol 1e-4 and 20 ns steps the HV-latch version ran the 10 uW point for two 
 
 With the on-time block's new output stage merged, we ran the 10 uW point once more at reltol 1e-3 and 20 ns steps (tt). The first-cut oscillator now stops at 7.44 us, at its high comparator's HV inverter, after one whole cycle, and so does the run with the default charge tolerance. The edge stages with the standard-cell latch ran two whole cycles, at about 970 points within 20 ns of the three edges of a cycle against 2,435 at reltol 1e-4, and stopped at the third clock edge as the latch flipped (23.3 us). A cycle at reltol 1e-3 still costs about 2,000 points, because the 20 ns cap alone sets 535 a period, so reltol 1e-3 by itself would cut a 100-cycle run to about half, not to the tenth the sign-off budget needs.
 
-None of the versions was kept, and spice/osc.spice is still the first cut. The failures are recorded in the pending row of the oscillator's edges. The next step is the step size at the edge itself rather than the stages before it: a flip that the simulator can follow at 20 ns must take several steps, which a latch on VDDD cannot do without tens of femtofarads on its nodes.
+None of the versions was kept. The failures are recorded in the pending row of the oscillator's edges. The next step is the step size at the edge itself rather than the stages before it: a flip that the simulator can follow at 20 ns must take several steps, which a latch on VDDD cannot do without tens of femtofarads on its nodes.
