@@ -44,8 +44,8 @@ XMSW ramp down sinkd VSS sg13_hv_nmos w=2u l=0.45u
 XCWK sinkd VSS cparasitic c=1f
 
 * TIMING CAPACITOR
-XRS ramp rc VSS rppd w=0.5u l=45u $ about 24 kOhm, steps the ramp by 2IR at each turn against the fixed delay
-XCOSC rc VSS cap_cmim w=15.35u l=15.35u $ 354 fF, trimmed for 2.5 kHz per code at tt
+XRS ramp rc VSS rppd w=0.5u l=22u $ about 12 kOhm, steps the ramp by 2IR at each turn against the fixed delay
+XCOSC rc VSS cap_cmim w=15.7u l=15.7u $ 369 fF, trimmed for 2.5 kHz per code at tt
 XCWR ramp VSS cparasitic c=3f
 
 * LOW LEVEL
@@ -61,20 +61,20 @@ XCWL low VSS cparasitic c=2f
 XMTH tailh tailref VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ 2I
 XMH1 ch1 ramp tailh VDDA sg13_hv_pmos w=4u l=1u $ weak inversion up to code 511
 XMH2 ch2 VREF tailh VDDA sg13_hv_pmos w=4u l=1u
-XMHC1 dh VSS ch1 VDDA sg13_hv_pmos w=1u l=0.45u
-XMHC2 hi VSS ch2 VDDA sg13_hv_pmos w=1u l=0.45u
-XMHN1 dh dh VSS VSS sg13_hv_nmos w=1u l=2u
-XMHN2 hi dh VSS VSS sg13_hv_nmos w=1u l=2u
+XMHC1 dh VSS ch1 VDDA sg13_hv_pmos w=0.45u l=0.45u
+XMHC2 hi VSS ch2 VDDA sg13_hv_pmos w=0.45u l=0.45u
+XMHN1 dh dh VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMHN2 hi dh VSS VSS sg13_hv_nmos w=0.5u l=2u
 XCWH hi VSS cparasitic c=1f
 
 * LOW COMPARATOR
 XMTL taill tailref VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2
 XML1 cl1 low taill VDDA sg13_hv_pmos w=4u l=1u
 XML2 cl2 ramp taill VDDA sg13_hv_pmos w=4u l=1u
-XMLC1 dl VSS cl1 VDDA sg13_hv_pmos w=1u l=0.45u
-XMLC2 lo VSS cl2 VDDA sg13_hv_pmos w=1u l=0.45u
-XMLN1 dl dl VSS VSS sg13_hv_nmos w=1u l=2u
-XMLN2 lo dl VSS VSS sg13_hv_nmos w=1u l=2u
+XMLC1 dl VSS cl1 VDDA sg13_hv_pmos w=0.45u l=0.45u
+XMLC2 lo VSS cl2 VDDA sg13_hv_pmos w=0.45u l=0.45u
+XMLN1 dl dl VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMLN2 lo dl VSS VSS sg13_hv_nmos w=0.5u l=2u
 XCWLC lo VSS cparasitic c=1f
 
 * DRIVER BIAS
@@ -88,15 +88,15 @@ XCWN nbias VSS cparasitic c=2f
 * DIRECTION DRIVERS
 * Each comparator sets both nodes of the direction state with 300 nA sinks and a mirrored 300 nA source,
 * about sixty times the keeper, so the state follows the driving edge.
-XDH1 up hi sh1 VSS sg13_hv_nmos w=1u l=0.45u
+XDH1 up hi sh1 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL1 sh1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
-XDH2 ph hi sh2 VSS sg13_hv_nmos w=1u l=0.45u
+XDH2 ph hi sh2 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL2 sh2 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDHP ph ph VDDD VDDD sg13_hv_pmos w=1u l=0.45u
-XDHM down ph VDDD VDDD sg13_hv_pmos w=1u l=0.45u
-XDE1 down lo se1 VSS sg13_hv_nmos w=1u l=0.45u
+XDHM down ph VDDD VDDD sg13_hv_pmos w=2u l=0.45u $ 600 nA, because down carries the sink switch's gate
+XDE1 down lo se1 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL3 se1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
-XDE2 pl lo se2 VSS sg13_hv_nmos w=1u l=0.45u
+XDE2 pl lo se2 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL4 se2 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDLP pl pl VDDD VDDD sg13_hv_pmos w=1u l=0.45u
 XDLM up pl VDDD VDDD sg13_hv_pmos w=1u l=0.45u
