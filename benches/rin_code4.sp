@@ -51,7 +51,7 @@ XCWR vref vss cparasitic c=20f
 tran 1n 13.5u 0 2n
 let half = v(vddd)[0]/2
 meas tran ton trig v(ton_en) val=$&half rise=3 targ v(ton_done) val=$&half rise=3
-tran 20n 270u 0 20n
+tran 20n 330u 0 20n
 let half = v(vddd)[0]/2
 meas tran period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
 
@@ -62,7 +62,7 @@ option temp=27
 tran 1n 13.5u 0 2n
 let half = v(vddd)[0]/2
 meas tran ton trig v(ton_en) val=$&half rise=3 targ v(ton_done) val=$&half rise=3
-tran 20n 270u 0 20n
+tran 20n 330u 0 20n
 let half = v(vddd)[0]/2
 meas tran period trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
 

@@ -44,7 +44,7 @@ XMSW ramp down sinkd VSS sg13_hv_nmos w=2u l=0.45u
 XCWK sinkd VSS cparasitic c=1f
 
 * TIMING CAPACITOR
-XRS ramp rc VSS rppd w=0.5u l=22u $ about 12 kOhm, steps the ramp by 2IR at each turn against the fixed delay
+XRS ramp rc VSS rppd w=0.5u l=22u $ about 12 kOhm, steps the ramp by 2IR at each turn against the drivers' fixed delay
 XCOSC rc VSS cap_cmim w=15.7u l=15.7u $ 369 fF, trimmed for 2.5 kHz per code at tt
 XCWR ramp VSS cparasitic c=3f
 
@@ -86,14 +86,15 @@ XCWB pbias VSS cparasitic c=2f
 XCWN nbias VSS cparasitic c=2f
 
 * DIRECTION DRIVERS
-* Each comparator sets both nodes of the direction state with 300 nA sinks and a mirrored 300 nA source,
-* about sixty times the keeper, so the state follows the driving edge.
+* Each comparator sets both nodes of the direction state, with a 300 nA sink on one and a mirrored source on the
+* other, sixty times the keeper or more, so the state follows the driving edge. The source onto down is
+* 600 nA, because down carries the sink switch's gate and its rise turns the ramp at the high level.
 XDH1 up hi sh1 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL1 sh1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDH2 ph hi sh2 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL2 sh2 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDHP ph ph VDDD VDDD sg13_hv_pmos w=1u l=0.45u
-XDHM down ph VDDD VDDD sg13_hv_pmos w=2u l=0.45u $ 600 nA, because down carries the sink switch's gate
+XDHM down ph VDDD VDDD sg13_hv_pmos w=2u l=0.45u
 XDE1 down lo se1 VSS sg13_hv_nmos w=0.45u l=0.45u
 XDL3 se1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDE2 pl lo se2 VSS sg13_hv_nmos w=0.45u l=0.45u
