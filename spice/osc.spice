@@ -89,15 +89,15 @@ XCWN nbias VSS cparasitic c=2f
 * Each comparator sets both nodes of the direction state, with a 300 nA sink on one and a mirrored source on the
 * other, sixty times the keeper or more, so the state follows the driving edge. The source onto down is
 * 600 nA, because down carries the sink switch's gate and its rise turns the ramp at the high level.
-XDH1 up hi sh1 VSS sg13_hv_nmos w=0.45u l=0.45u
+XDH1 up hi sh1 VSS sg13_hv_nmos w=1u l=0.45u
 XDL1 sh1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
-XDH2 ph hi sh2 VSS sg13_hv_nmos w=0.45u l=0.45u
+XDH2 ph hi sh2 VSS sg13_hv_nmos w=1u l=0.45u
 XDL2 sh2 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDHP ph ph VDDD VDDD sg13_hv_pmos w=1u l=0.45u
 XDHM down ph VDDD VDDD sg13_hv_pmos w=2u l=0.45u
-XDE1 down lo se1 VSS sg13_hv_nmos w=0.45u l=0.45u
+XDE1 down lo se1 VSS sg13_hv_nmos w=1u l=0.45u
 XDL3 se1 nbias VSS VSS sg13_hv_nmos w=30u l=2u
-XDE2 pl lo se2 VSS sg13_hv_nmos w=0.45u l=0.45u
+XDE2 pl lo se2 VSS sg13_hv_nmos w=1u l=0.45u
 XDL4 se2 nbias VSS VSS sg13_hv_nmos w=30u l=2u
 XDLP pl pl VDDD VDDD sg13_hv_pmos w=1u l=0.45u
 XDLM up pl VDDD VDDD sg13_hv_pmos w=1u l=0.45u
