@@ -45,7 +45,7 @@ XCWK sinkd VSS cparasitic c=1f
 
 * TIMING CAPACITOR
 XRS ramp rc VSS rppd w=0.5u l=22u $ about 12 kOhm, steps the ramp by 2IR at each turn against the drivers' fixed delay
-XCOSC rc VSS cap_cmim w=15.7u l=15.7u $ 369 fF, trimmed for 2.5 kHz per code at tt
+XCOSC rc VSS cap_cmim w=15.53u l=15.53u $ 361 fF, trimmed for 2.5 kHz per code at tt
 XCWR ramp VSS cparasitic c=3f
 
 * LOW LEVEL
