@@ -16,6 +16,7 @@ VDDZ vdda_zls 0 {vdd}
 VDDC vdda_zcmp 0 {vdd}
 VDRV vdrv 0 {vdd}
 VDDD vddd 0 {vddd}
+VDDDZ vddd_zcd 0 {vddd}
 VDDB vdda_bgr 0 {vdd}
 VOUT vout 0 {vout}
 VIN vin 0 {vin}
@@ -40,6 +41,9 @@ VON on_src 0 pulse(0 {vdd} {tstart+10n} 1n 1n {ton-2n} 1)
 VS4 s4_gate 0 pulse({vout-vdd} {vout} {tstart+10n} 1n 1n {ton-2n} 1)
 VOFFN offn_src 0 pulse({vdd} 0 {toff+tdead} 2n 2n 1 1)
 ROFFN offn_src offn 1k
+* The on-time flag leads the end of the on phase by 30 ns and falls with TON_EN.
+VFLAG flag_src 0 pulse(0 {vddd} {toff-30n} 1n 1n 40n 1)
+RFLAG flag_src ton_flag 1k
 
 * POWER STAGE
 * Kit switches driven straight from the bench stand in for the power stage's S1, S3 and S4.
@@ -61,6 +65,10 @@ XL2 qb zc q vdrv 0 merrin_bench_nor
 XL3 gd q offn vdrv 0 merrin_bench_nor
 RG gd s2g 1k
 
+* PH_OFF
+* High from S2's turn-on to the trip, as the sequencer clears it on ZC.
+XPH1 ph_off q offn vddd 0 merrin_bench_nor
+
 .subckt merrin_bench_nor y a b vdd vss
 XP1 m a vdd vdd sg13_hv_pmos w=8u l=0.4u
 XP2 y b m vdd sg13_hv_pmos w=8u l=0.4u
@@ -69,11 +77,12 @@ XN2 y b vss vss sg13_hv_nmos w=2u l=0.45u
 .ends
 
 * BLOCKS UNDER TEST
-XZLS vdda_zls vddd 0 vout lx1 s2g 0 zcd_en ib_zls outa outb merrin_zls
-XZCMP vdda_zcmp vddd 0 outa outb zcd_en s2g ib_zcmp zc zcd merrin_zcmp
+XZLS vdda_zls vddd_zcd 0 vout lx1 s2g 0 zcd_en armb ib_zls outa outb merrin_zls
+XZCMP vdda_zcmp vddd_zcd 0 outa outb zcd_en ton_flag ph_off s2g ib_zcmp zc zcd armb merrin_zcmp
 
 * LOADS
 CZC zc 0 20f
+XCWA armb 0 cparasitic c=5f
 XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 

@@ -16,6 +16,7 @@ VDDZ vdda_zls 0 {vdd}
 VDDC vdda_zcmp 0 {vdd}
 VDRV vdrv 0 {vdd}
 VDDD vddd 0 {vddd}
+VDDDZ vddd_zcd 0 {vddd}
 VDDB vdda_bgr 0 {vdd}
 VOUT vout 0 {vout}
 VIN vin 0 {vin}
@@ -40,6 +41,9 @@ VON on_src 0 pulse(0 {vdd} {tstart+10n} 1n 1n {ton-2n} 1)
 VS4 s4_gate 0 pulse({vout-vdd} {vout} {tstart+10n} 1n 1n {ton-2n} 1)
 VOFFN offn_src 0 pulse({vdd} 0 {toff+tdead} 2n 2n 1 1)
 ROFFN offn_src offn 1k
+* The on-time flag leads the end of the on phase by 30 ns and falls with TON_EN.
+VFLAG flag_src 0 pulse(0 {vddd} {toff-30n} 1n 1n 40n 1)
+RFLAG flag_src ton_flag 1k
 
 * POWER STAGE
 * Kit switches driven straight from the bench stand in for the power stage's S1, S3 and S4.
@@ -61,6 +65,10 @@ XL2 qb zc q vdrv 0 merrin_bench_nor
 XL3 gd q offn vdrv 0 merrin_bench_nor
 RG gd s2g 1k
 
+* PH_OFF
+* High from S2's turn-on to the trip, as the sequencer clears it on ZC.
+XPH1 ph_off q offn vddd 0 merrin_bench_nor
+
 .subckt merrin_bench_nor y a b vdd vss
 XP1 m a vdd vdd sg13_hv_pmos w=8u l=0.4u
 XP2 y b m vdd sg13_hv_pmos w=8u l=0.4u
@@ -69,21 +77,39 @@ XN2 y b vss vss sg13_hv_nmos w=2u l=0.45u
 .ends
 
 * BLOCKS UNDER TEST
-XZLS vdda_zls vddd 0 vout lx1 s2g 0 zcd_en ib_zls outa outb merrin_zls
-XZCMP vdda_zcmp vddd 0 outa outb zcd_en s2g ib_zcmp zc zcd merrin_zcmp
+XZLS vdda_zls vddd_zcd 0 vout lx1 s2g 0 zcd_en armb ib_zls outa outb merrin_zls
+XZCMP vdda_zcmp vddd_zcd 0 outa outb zcd_en ton_flag ph_off s2g ib_zcmp zc zcd armb merrin_zcmp
 
 * LOADS
 CZC zc 0 20f
+XCWA armb 0 cparasitic c=5f
 XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-.tran 0.1n {tstart+twindow}
+.tran 0.1n {tstart+twindow+200n}
 
 * FIGURES
 .meas tran ipk max i(vil) from={toff-20n} to={toff+5n}
-.meas tran tcross when v(outa)=v(outb) rise=1 td={toff+tdead+10n}
+.meas tran ts2on when v(s2g)={vdd/2} rise=1 td={toff}
 .meas tran ts2off when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
 .meas tran ires find i(vil) when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
 .meas tran residual_pct param='100*ires/ipk'
+
+* LOOP DELAY
+* From the replica's crossing (the follower gates equal) to S2's gate falling through half its swing
+.meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+20n}
+.meas tran loop_ns param='(ts2off-trep)*1e9'
+.meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+20n}
+.meas tran lead_ns param='1e9*irep*220u/vout'
+
+* SUPPLY CURRENT OF BOTH CELLS, ONE LO-POINT PERIOD
+* Charge over the enable window and its tail, plus the idle current for the rest of the 90 kHz period
+.meas tran qa1 integ i(vddz) from={tstart} to={tstart+twindow}
+.meas tran qa2 integ i(vddc) from={tstart} to={tstart+twindow}
+.meas tran qd integ i(vdddz) from={tstart} to={tstart+twindow}
+.meas tran ia1 avg i(vddz) from={tstart+twindow} to={tstart+twindow+200n}
+.meas tran ia2 avg i(vddc) from={tstart+twindow} to={tstart+twindow+200n}
+.meas tran id avg i(vdddz) from={tstart+twindow} to={tstart+twindow+200n}
+.meas tran zcd_na param='-1e9*(qa1+qa2+qd+(ia1+ia2+id)*(tperiod-twindow))/tperiod'
 
 .end

@@ -1,4 +1,4 @@
-.subckt merrin_ton VDDA VDDD VSS VREF IB TON_EN TON_DONE
+.subckt merrin_ton VDDA VDDD VSS VREF IB TON_EN TON_DONE TON_FLAG
 
 * ENABLE
 XMEP en_n TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ wide pull-up, HV PMOS is weak at 1.08 V
@@ -28,7 +28,7 @@ XMPC pc pb VDDA VDDA sg13_hv_pmos w=0.5u l=15u
 XMPCK ramp pb pc pc sg13_hv_pmos w=1u l=2u
 XMRS ramp en_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ VDDD gate, so the ramp starts with TON_EN
 XMRD ramp en_d ramp VSS sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the reset's channel charge
-XCON ramp VSS cap_cmim w=4.57u l=4.57u $ sets ton to 440 ns at typical
+XCON ramp VSS cap_cmim w=4.36u l=4.36u $ sets ton to 440 ns at typical, with the flag device on out
 XCWR ramp VSS cparasitic c=2f
 
 * REFERENCE FILTER
@@ -77,5 +77,16 @@ XCWDN done_n VSS cparasitic c=1f
 XCWM mid VSS cparasitic c=0.5f
 XMOP TON_DONE done_n VDDD VDDD sg13_hv_pmos w=2u l=0.4u $ output inverter for one standard-cell input
 XMON TON_DONE done_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* ON-TIME FLAG
+* A wider copy of XMN4 on out passes the pull-up's current earlier in the comparator's rise, so
+* TON_FLAG leads TON_DONE and arms the zero-current loop before the off phase.
+XMF4 flgs out VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XMF4L flg VDDD flgs VSS sg13_hv_nmos w=0.5u l=2u $ limiter, as XMN4L
+XMFKP flg VSS VDDD VDDD sg13_hv_pmos w=0.35u l=12u $ weaker pull-up than XMKP, so flg falls first
+XMFCP flg TON_EN VDDD VDDD sg13_hv_pmos w=1u l=0.4u $ presets flg while idle
+XCWF flg VSS cparasitic c=1f
+XMFP TON_FLAG flg VDDD VDDD sg13_hv_pmos w=1u l=0.4u
+XMFN TON_FLAG flg VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 .ends
