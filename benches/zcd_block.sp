@@ -86,7 +86,7 @@ XCWA armb 0 cparasitic c=5f
 XLP zcdl zcd vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
-.tran 0.1n {tstart+twindow+200n}
+.tran 0.1n {tstart+tperiod}
 
 * FIGURES
 .meas tran ipk max i(vil) from={toff-20n} to={toff+5n}
@@ -102,14 +102,11 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+20n}
 .meas tran lead_ns param='1e9*irep*220u/vout'
 
-* SUPPLY CURRENT OF BOTH CELLS, ONE LO-POINT PERIOD
-* Charge over the enable window and its tail, plus the idle current for the rest of the 90 kHz period
-.meas tran qa1 integ i(vddz) from={tstart} to={tstart+twindow}
-.meas tran qa2 integ i(vddc) from={tstart} to={tstart+twindow}
-.meas tran qd integ i(vdddz) from={tstart} to={tstart+twindow}
-.meas tran ia1 avg i(vddz) from={tstart+twindow} to={tstart+twindow+200n}
-.meas tran ia2 avg i(vddc) from={tstart+twindow} to={tstart+twindow+200n}
-.meas tran id avg i(vdddz) from={tstart+twindow} to={tstart+twindow+200n}
-.meas tran zcd_na param='-1e9*(qa1+qa2+qd+(ia1+ia2+id)*(tperiod-twindow))/tperiod'
+* SUPPLY CURRENT OF BOTH CELLS
+* Mean over one whole 90 kHz period from the enable, so the edges and the recovery of the bias lines count
+.meas tran qa1 integ i(vddz) from={tstart} to={tstart+tperiod}
+.meas tran qa2 integ i(vddc) from={tstart} to={tstart+tperiod}
+.meas tran qd integ i(vdddz) from={tstart} to={tstart+tperiod}
+.meas tran zcd_na param='-1e9*(qa1+qa2+qd)/tperiod'
 
 .end

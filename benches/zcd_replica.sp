@@ -28,7 +28,8 @@ VEN zcd_en 0 {vddd}
 XS2 lx1 s2g 0 0 sg13_hv_nmos w=13u l=0.45u ng=2
 ILX lx1 0 0.5m
 
-XDUT vdda vddd 0 vout lx1 s2g 0 zcd_en ib outa outb merrin_zls
+VARM armb 0 0
+XDUT vdda vddd 0 vout lx1 s2g 0 zcd_en armb ib outa outb merrin_zls
 XLA outa 0 cparasitic c=5f
 XLB outb 0 cparasitic c=5f
 

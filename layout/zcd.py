@@ -16,165 +16,62 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 TRACK_PITCH = 0.5
-NEAR_PITCH = 1.0  # wider for the nodes that the first tracks carry
+TRACK_SPACE = 0.5  # between two nets on one track
 DEVICE_GAP = 1.0
 MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
 
-# DEVICES, name type drain gate source bulk w l (um)
-LVLUP = [
-    ("XLS.XMI1", "n", "ab", "ZCD_EN", "VSS", "VSS", 1, 0.45),
-    ("XLS.XMI2", "p", "ab", "ZCD_EN", "VDDD", "VDDD", 2, 0.4),
-    ("XLS.XML1", "p", "nb", "na", "VDDA", "VDDA", 0.3, 2),
-    ("XLS.XML2", "p", "na", "nb", "VDDA", "VDDA", 0.3, 2),
-    ("XLS.XML3", "n", "nb", "ZCD_EN", "VSS", "VSS", 2, 0.45),
-    ("XLS.XML4", "n", "na", "ab", "VSS", "VSS", 2, 0.45),
-    ("XLS.XMB1", "n", "enb", "na", "VSS", "VSS", 0.3, 0.45),
-    ("XLS.XMB2", "p", "enb", "na", "VDDA", "VDDA", 0.6, 0.4),
-    ("XLS.XMB3", "n", "en", "nb", "VSS", "VSS", 0.3, 0.45),
-    ("XLS.XMB4", "p", "en", "nb", "VDDA", "VDDA", 0.6, 0.4),
-]
+# DEVICES, read from the schematics so that the drawing follows them
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-ZLS = LVLUP + [
-    ("XMS1", "n", "s2gb", "S2G", "VSS", "VSS", 0.6, 0.45),
-    ("XMS2", "p", "s2gb", "S2G", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMB0", "n", "IB", "IB", "VSS", "VSS", 2, 10),
-    ("XMB1", "n", "pbias", "IB", "VSS", "VSS", 1, 10),
-    ("XMB2", "p", "pbias", "pbias", "VDDA", "VDDA", 1, 20),
-    ("XMTA", "p", "taila", "pbias", "VDDA", "VDDA", 15, 15),
-    ("XMTB", "p", "tailb", "pbias", "VDDA", "VDDA", 15, 15),
-    ("XMSA", "p", "OUTA", "enb", "taila", "VDDA", 2, 0.4),
-    ("XMSB", "p", "OUTB", "enb", "tailb", "VDDA", 2, 0.4),
-    ("XMFA", "p", "VSS", "gatea", "OUTA", "OUTA", 20, 10),
-    ("XMFB", "p", "VSS", "gateb", "OUTB", "OUTB", 20, 10),
-    ("XMO", "n", "ro10", "en", "rsteer", "VSS", 1, 0.45),
-    ("XMOA", "n", "rsteer", "S2G", "gatea", "VSS", 1, 0.45),
-    ("XMOB", "n", "rsteer", "s2gb", "gateb", "VSS", 1, 0.45),
-    ("XMR1", "n", "gatea", "S2G", "rep1", "VSS", 0.35, 0.45),
-    ("XMR2", "n", "rep1", "S2G", "rep2", "VSS", 0.35, 0.45),
-    ("XMR3", "n", "rep2", "S2G", "rep3", "VSS", 0.35, 0.45),
-    ("XMR4", "n", "rep3", "S2G", "rep4", "VSS", 0.35, 0.45),
-    ("XMR5", "n", "rep4", "S2G", "rep5", "VSS", 0.35, 0.45),
-    ("XMR6", "n", "rep5", "S2G", "rep6", "VSS", 0.35, 0.45),
-    ("XMR7", "n", "rep6", "S2G", "rep7", "VSS", 0.35, 0.45),
-    ("XMR8", "n", "rep7", "S2G", "rep8", "VSS", 0.35, 0.45),
-    ("XMR9", "n", "rep8", "S2G", "rep9", "VSS", 0.35, 0.45),
-    ("XMR10", "n", "rep9", "S2G", "rep10", "VSS", 0.35, 0.45),
-    ("XMR11", "n", "rep10", "S2G", "rep11", "VSS", 0.35, 0.45),
-    ("XMR12", "n", "rep11", "S2G", "rep12", "VSS", 0.35, 0.45),
-    ("XMR13", "n", "rep12", "S2G", "rep13", "VSS", 0.35, 0.45),
-    ("XMR14", "n", "rep13", "S2G", "rep14", "VSS", 0.35, 0.45),
-    ("XMR15", "n", "rep14", "S2G", "rep15", "VSS", 0.35, 0.45),
-    ("XMR16", "n", "rep15", "S2G", "LX1", "VSS", 0.35, 0.45),
-    ("XMRH", "n", "gatea", "S2GH", "LX1", "VSS", 0.3, 0.7),
-    ("XMH", "n", "gatea", "s2gb", "VSS", "VSS", 0.6, 4),
-    ("XMRD1", "n", "gateb", "S2G", "repd1", "VSS", 0.35, 0.45),
-    ("XMRD2", "n", "repd1", "S2G", "repd2", "VSS", 0.35, 0.45),
-    ("XMRD3", "n", "repd2", "S2G", "repd3", "VSS", 0.35, 0.45),
-    ("XMRD4", "n", "repd3", "S2G", "repd4", "VSS", 0.35, 0.45),
-    ("XMRD5", "n", "repd4", "S2G", "repd5", "VSS", 0.35, 0.45),
-    ("XMRD6", "n", "repd5", "S2G", "repd6", "VSS", 0.35, 0.45),
-    ("XMRD7", "n", "repd6", "S2G", "repd7", "VSS", 0.35, 0.45),
-    ("XMRD8", "n", "repd7", "S2G", "repd8", "VSS", 0.35, 0.45),
-    ("XMRD9", "n", "repd8", "S2G", "repd9", "VSS", 0.35, 0.45),
-    ("XMRD10", "n", "repd9", "S2G", "repd10", "VSS", 0.35, 0.45),
-    ("XMRD11", "n", "repd10", "S2G", "repd11", "VSS", 0.35, 0.45),
-    ("XMRD12", "n", "repd11", "S2G", "repd12", "VSS", 0.35, 0.45),
-    ("XMRD13", "n", "repd12", "S2G", "repd13", "VSS", 0.35, 0.45),
-    ("XMRD14", "n", "repd13", "S2G", "repd14", "VSS", 0.35, 0.45),
-    ("XMRD15", "n", "repd14", "S2G", "repd15", "VSS", 0.35, 0.45),
-    ("XMRD16", "n", "repd15", "S2G", "VSS", "VSS", 0.35, 0.45),
-    ("XMRHD", "n", "gateb", "S2GH", "VSS", "VSS", 0.3, 0.7),
-    ("XMHD", "n", "gateb", "s2gb", "VSS", "VSS", 0.6, 4),
-]
 
-ZCMP = LVLUP + [
-    ("XMS1", "n", "s2gb", "S2G", "VSS", "VSS", 0.6, 0.45),
-    ("XMS2", "p", "s2gb", "S2G", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMS3", "n", "s2gh", "s2gb", "VSS", "VSS", 0.6, 0.45),
-    ("XMS4", "p", "s2gh", "s2gb", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMN1", "n", "hold", "en", "hn", "VSS", 1, 0.45),
-    ("XMN2", "n", "hn", "s2gh", "VSS", "VSS", 1, 0.45),
-    ("XMN3", "p", "hold", "en", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMN4", "p", "hold", "s2gh", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMN5", "n", "run", "hold", "VSS", "VSS", 0.6, 0.45),
-    ("XMN6", "p", "run", "hold", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMD1", "n", "blank", "rundl", "VSS", "VSS", 1, 0.45),
-    ("XMD2", "p", "blank", "rundl", "blp", "VDDA", 1, 0.4),
-    ("XMD3", "p", "blp", "pbias", "VDDA", "VDDA", 2, 1),
-    ("XMB0", "n", "IB", "IB", "VSS", "VSS", 2, 10),
-    ("XMB1", "n", "pbias", "IB", "VSS", "VSS", 1, 10),
-    ("XMB2", "p", "pbias", "pbias", "VDDA", "VDDA", 1, 20),
-    ("XMC0", "p", "clref", "pbias", "VDDA", "VDDA", 2, 20),
-    ("XMC0S", "p", "vclamp", "enb", "clref", "VDDA", 1, 0.4),
-    ("XMC1", "n", "vclamp", "vclamp", "vc1", "VSS", 2, 1),
-    ("XMC2", "n", "vc1", "vc1", "VSS", "VSS", 2, 1),
-    ("XMC3", "n", "vclamp", "enb", "VSS", "VSS", 0.6, 0.45),
-    ("XMT0", "p", "tail0", "pbias", "VDDA", "VDDA", 3.2, 2),
-    ("XMT0S", "p", "tail", "enb", "tail0", "VDDA", 2, 0.4),
-    ("XM1", "p", "d1", "INP", "tail", "tail", 25, 2),
-    ("XM2", "p", "x1", "INN", "tail", "tail", 20, 2),
-    ("XM2B", "p", "fb", "INN", "tail", "tail", 5, 2),
-    ("XM3", "n", "d1", "d1", "VSS", "VSS", 2.5, 2),
-    ("XM4", "n", "x1", "d1", "VSS", "VSS", 2, 2),
-    ("XMCL", "n", "VDDA", "vclamp", "x1", "VSS", 3, 1),
-    ("XMRX", "n", "x1", "blank", "rx", "VSS", 1, 0.45),
-    ("XMRX2", "n", "rx", "IB", "VSS", "VSS", 2, 10),
-    ("XMF1", "n", "fb", "fb", "VSS", "VSS", 1, 1),
-    ("XMF2", "n", "pboost", "fb", "flim", "VSS", 1, 1),
-    ("XMF2S", "n", "flim", "run", "flims", "VSS", 1, 0.45),
-    ("XMF5", "n", "flims", "IB", "VSS", "VSS", 40, 10),
-    ("XMF3", "p", "pboost", "pboost", "VDDA", "VDDA", 1, 1),
-    ("XMF4", "p", "tail", "pboost", "bsrc", "VDDA", 7, 1),
-    ("XMF4S", "p", "bsrc", "enb", "VDDA", "VDDA", 4, 0.4),
-    ("XM5", "n", "x2", "x1", "x5s", "VSS", 2, 1),
-    ("XM5S", "n", "x5s", "run", "VSS", "VSS", 2, 0.45),
-    ("XM6", "p", "x2s", "pbias", "VDDA", "VDDA", 4, 20),
-    ("XM6S", "p", "x2", "hold", "x2s", "VDDA", 2, 0.4),
-    ("XM6P", "p", "x2", "s2gh", "VDDA", "VDDA", 1, 0.4),
-    ("XM7", "p", "x3p", "pbias", "VDDA", "VDDA", 20, 0.5),
-    ("XM7A", "p", "x3", "x2", "x3p", "VDDA", 2, 0.4),
-    ("XM7B", "n", "x3", "x2", "x3n", "VSS", 1, 0.45),
-    ("XM8", "n", "x3n", "IB", "VSS", "VSS", 20, 0.5),
-    ("XM9", "p", "x4p", "pbias", "VDDA", "VDDA", 20, 0.5),
-    ("XM9A", "p", "x4", "x3", "x4p", "VDDA", 2, 0.4),
-    ("XM9B", "n", "x4", "x3", "x4n", "VSS", 1, 0.45),
-    ("XM10", "n", "x4n", "IB", "VSS", "VSS", 20, 0.5),
-    ("XMO0", "p", "zc0", "pbias", "VDDA", "VDDA", 10, 0.5),
-    ("XMO1", "p", "zc1", "x4", "zc0", "VDDA", 3, 0.4),
-    ("XMO2", "p", "zc2", "enb", "zc1", "VDDA", 3, 0.4),
-    ("XMO3", "p", "zcr", "s2gb", "zc2", "VDDA", 3, 0.4),
-    ("XMO4", "n", "zcr", "x4", "VSS", "VSS", 0.6, 0.45),
-    ("XMO5", "n", "zcr", "enb", "VSS", "VSS", 0.6, 0.45),
-    ("XMO6", "n", "zcr", "s2gb", "VSS", "VSS", 0.6, 0.45),
-    ("XMQ1", "p", "q1", "enb", "VDDA", "VDDA", 1, 0.4),
-    ("XMQ2", "p", "ZC", "zcqb", "q1", "VDDA", 1, 0.4),
-    ("XMQ3", "n", "ZC", "enb", "VSS", "VSS", 0.6, 0.45),
-    ("XMQ4", "n", "ZC", "zcqb", "VSS", "VSS", 0.3, 0.45),
-    ("XMQ5", "p", "q2", "zcr", "VDDA", "VDDA", 0.6, 0.4),
-    ("XMQ6", "p", "zcqb", "ZC", "q2", "VDDA", 0.6, 0.4),
-    ("XMQ7", "n", "zcqb", "zcr", "VSS", "VSS", 1, 0.45),
-    ("XMQ8", "n", "zcqb", "ZC", "VSS", "VSS", 0.3, 0.45),
-    ("XMO7", "n", "zcb", "ZC", "VSS", "VSS", 0.6, 0.45),
-    ("XMO8", "p", "zcb", "ZC", "VDDA", "VDDA", 1.2, 0.4),
-    ("XMO9", "n", "ZCD", "zcb", "VSS", "VSS", 0.6, 0.45),
-    ("XMO10", "p", "ZCD", "zcb", "VDDD", "VDDD", 2, 0.4),
-]
+def value(text):
+    """Length in um from a SPICE value such as 0.45u."""
+    return float(text.rstrip("u"))
 
-ZLS_PORTS = "VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IB OUTA OUTB".split()
-ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN S2G IB ZC ZCD".split()
 
-# nodes on the first tracks, with supplies between them to shield them from each other
-ZLS_NEAR = "gatea VSS gateb VDDA OUTA IB OUTB ro10 rsteer".split()
-ZCMP_NEAR = "x1 VSS vclamp VDDA x2 d1 IB tail x3 fb INP x4 INN zcr".split()
+def subckt(path, name):
+    """Instance lines of one subcircuit, comments and continuations resolved."""
+    lines, inside = [], False
+    for raw in open(os.path.join(ROOT, path)):
+        line = raw.split(";")[0].split("$")[0].strip()
+        if line.lower().startswith(".subckt") and line.split()[1] == name:
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            lines.append(line.split())
+    return lines
 
-# R_off, ten rppd segments from VOUT to ro10
-ZLS_RESISTORS = dict(device="rppd", w=0.5, l=626.0, count=10, first="VOUT", last="ro10")
-ZLS_CAPS = [("XCB", "pbias", "VDDA", 30.0, 30.0)]
 
-# blanking delay resistor
-ZCMP_RESISTORS = dict(device="rhigh", w=0.5, l=100.0, count=1, first="run", last="rundl")
-ZCMP_CAPS = [("XCB", "pbias", "VDDA", 20.0, 20.0), ("XCD", "rundl", "VSS", 5.0, 5.0)]
+def netlist(path, name, prefix="", nets=None):
+    """MOS as (name, type, drain, gate, source, bulk, w, l), and resistors and MIM capacitors apart."""
+    mos, res, caps = [], [], []
+    for words in subckt(path, name):
+        inst = prefix + words[0]
+        params = dict(w.split("=") for w in words if "=" in w)
+        pins = [w for w in words[1:] if "=" not in w]
+        model = pins.pop()
+        pins = [nets.get(n, prefix + n) if nets is not None else n for n in pins]
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            mos.append((inst, model[-4], *pins, value(params["w"]), value(params["l"])))
+        elif model in ("rppd", "rhigh"):
+            res.append((inst, model, pins[0], pins[1], value(params["w"]), value(params["l"])))
+        elif model == "cap_cmim":
+            caps.append((inst, pins[0], pins[1], value(params["w"]), value(params["l"])))
+        elif model == "merrin_lvlup":
+            ports = "VDDA VDDD VSS A EN ENB".split()
+            sub, _, _ = netlist("spice/lvlup.spice", "merrin_lvlup", inst + ".", dict(zip(ports, pins)))
+            mos += sub
+    return mos, res, caps
+
+
+ZLS, ZLS_RES, ZLS_CAPS = netlist("spice/zls.spice", "merrin_zls")
+ZCMP, ZCMP_RES, ZCMP_CAPS = netlist("spice/zcmp.spice", "merrin_zcmp")
+
+ZLS_PORTS = "VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN ARMB IB OUTA OUTB".split()
+ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN TON_FLAG PH_OFF S2G IB ZC ZCD ARMB".split()
+
 
 
 def split(devices, name, parts):
@@ -205,81 +102,115 @@ def by_bulk(devices):
     return groups
 
 
+def runs(devices):
+    """Consecutive devices of one type and bulk, one group each, in the order given."""
+    groups = []
+    for d in devices:
+        if groups and groups[-1][0][1] == d[1] and groups[-1][0][5] == d[5]:
+            groups[-1].append(d)
+        else:
+            groups.append([d])
+    return groups
+
+
+def order(table, resistors, caps, plan):
+    """Items along the signal path: MOS names in runs, matched groups as lists, R and C by name."""
+    res = {r[0]: ("res", r) for r in resistors}
+    cap = {c[0]: ("cap", c) for c in caps}
+    items, loose, used = [], [], set()
+
+    def flush():
+        items.extend(runs(loose))
+        loose.clear()
+
+    for entry in plan:
+        if isinstance(entry, list):
+            flush()
+            items.append(entry)
+            used.update(d[0] for d in entry)
+        elif entry in res or entry in cap:
+            flush()
+            items.append(res.get(entry) or cap[entry])
+            used.add(entry)
+        else:
+            names = [n for n in table if n == entry or n.startswith(entry + ".")]
+            loose.extend(table[n] for n in names if n not in used)
+            used.update(names)
+    flush()
+    items += by_bulk([d for n, d in table.items() if n not in used])
+    items += [v for k, v in list(res.items()) + list(cap.items()) if k not in used]
+    return items
+
+
 def zls_devices():
     devices = split(split(ZLS, "XMTA", 2), "XMTB", 2)
     devices = split(split(devices, "XMFA", 2), "XMFB", 2)
     table = {d[0]: d for d in devices}
 
-    # tails ABBA with dummies
-    tail = ([dummy("p", "VDDA", 7.5, 15)] + [table[n] for n in ("XMTA.0", "XMTB.0", "XMTB.1", "XMTA.1")]
-            + [dummy("p", "VDDA", 7.5, 15)])
+    # sources ABBA with the armed pair in the middle, dummies at both ends
+    end = dummy("p", "VDDA", *table["XMTA.0"][6:])
+    tail = [end] + [table[n] for n in ("XMTA.0", "XMTB.0", "XMUA", "XMUB", "XMTB.1", "XMTA.1")] + [end]
 
     # followers ABBA, one well per side because each bulk is its own source
-    followers = [[dummy("p", "OUTA", 10, 10), table["XMFA.0"]],
-                 [table["XMFB.0"], table["XMFB.1"]],
-                 [table["XMFA.1"], dummy("p", "OUTA", 10, 10)]]
+    end = dummy("p", "OUTA", *table["XMFA.0"][6:])
+    followers = [[end, table["XMFA.0"]], [table["XMFB.0"], table["XMFB.1"]], [table["XMFA.1"], end]]
 
     # replica and ground-side twin interleaved
+    count = len([n for n in table if n.startswith("XMRD") and n[4:].isdigit()])
     replica = [dummy("n", "VSS", 0.35, 0.45)]
-    for k in range(1, 17):
+    for k in range(1, count + 1):
         replica += [table[f"XMR{k}"], table[f"XMRD{k}"]]
-    replica += [table["XMRH"], table["XMRHD"], table["XMH"], table["XMHD"], dummy("n", "VSS", 0.6, 4)]
+    replica += [table["XMRH"], table["XMRHD"], table["XMH"], table["XMHD"], dummy("n", "VSS", 0.6, 1)]
 
-    # offset steering between the replica and R_off, so gatea, gateb and ro10 stay short
-    used = {d[0] for d in tail + replica + [d for g in followers for d in g]}
-    steering = [table[n] for n in ("XMO", "XMOA", "XMOB")]
-    rest = by_bulk([d for d in devices if d[0] not in used and d not in steering])
-    nmos = [g for g in rest if g[0][1] == "n"]
-    pmos = [g for g in rest if g[0][1] == "p"]
-    return pmos + [tail] + followers + [replica, steering] + nmos
+    chain = [f"XRO{k}" for k in range(10, 0, -1)]
+    plan = (["XLS", "XMS1", "XMS3", "XMS5", "XMS7", "XMS2", "XMS4", "XMS6", "XMS8", "XMB0", "XMB1", "XMB2", "XCB",
+             "XMKA", "XMKB", "XMSA", "XMSB", "XMVA", "XMVB", tail] + followers
+            + [replica, "XMO", "XMOA", "XMOB"] + chain)
+    return order(table, ZLS_RES, ZLS_CAPS, plan)
 
 
 def zcmp_devices():
     devices = split(split(split(ZCMP, "XM1", 5), "XM2", 4), "XM2B", 2)
     devices = split(split(devices, "XM3", 5), "XM4", 4)
+    devices = split(split(devices, "XMP1", 2), "XMP2", 2)
     table = {d[0]: d for d in devices}
 
-    # input pair mirrored about the middle unit of XM1, A for XM1, B for XM2, C for XM2B at half width
+    # preamplifier pair ABBA in its VDDA well
+    end = dummy("p", "VDDA", *table["XMP1.0"][6:])
+    preamp = [end] + [table[n] for n in ("XMP1.0", "XMP2.0", "XMP2.1", "XMP1.1")] + [end]
+
+    # decision pair mirrored about the middle unit of XM1, A for XM1, B for XM2, C for XM2B at half width
     names = {"A": "XM1", "B": "XM2", "C": "XM2B"}
     count = {"A": 0, "B": 0, "C": 0}
-    order = []
+    units = []
     for letter in "BACABABACAB":
-        order.append(table[f"{names[letter]}.{count[letter]}"])
+        units.append(table[f"{names[letter]}.{count[letter]}"])
         count[letter] += 1
-    pair = [dummy("p", "tail", 5, 2)] + order + [dummy("p", "tail", 5, 2)]
+    pair = [dummy("p", "tail", 1, 1)] + units + [dummy("p", "tail", 1, 1)]
 
     # load mirror, the diode in the middle and at both ends
     load = [table[f"XM3.{k // 2}"] if k % 2 == 0 else table[f"XM4.{k // 2}"] for k in range(9)]
-    load = [dummy("n", "VSS", 0.5, 2)] + load + [dummy("n", "VSS", 0.5, 2)]
+    load = [dummy("n", "VSS", 0.5, 1)] + load + [dummy("n", "VSS", 0.5, 1)]
 
-    # signal path from the tail through the output latch, in order, so its high-impedance nodes stay short
-    # The clamp reference charges from 50 nA at each enable, so its node is kept to a few microns of wire.
-    path = [
-        ("XMT0", "XMT0S", "XMF3", "XMF4", "XMF4S"),
-        None,
-        None,
-        ("XMC0", "XMC0S"),
-        ("XMCL", "XMRX", "XMRX2", "XMC3", "XMC1", "XMC2", "XMF1", "XMF2", "XMF2S", "XM5S", "XM5"),
-        ("XM6", "XM6S", "XM6P", "XM7", "XM7A"),
-        ("XM7B", "XM8", "XM9B", "XM10"),
-        ("XM9", "XM9A", "XMO0", "XMO1", "XMO2", "XMO3"),
-        ("XMO4", "XMO5", "XMO6", "XMQ7", "XMQ8", "XMQ3", "XMQ4", "XMO7"),
-        ("XMQ5", "XMQ6", "XMQ1", "XMQ2", "XMO8"),
-    ]
-    groups = [[table[n] for n in names] if names else None for names in path]
-    groups[1], groups[2] = pair, load
-    used = {d[0] for g in groups for d in g}
-    return groups + by_bulk([d for d in devices if d[0] not in used])
+    plan = ["XLS", "XMA3", "XMA4", "XMA1", "XMA2", "XLA", "XMS1", "XMS3", "XMS2", "XMS4",
+            "XMN1", "XMN2", "XMN5", "XMN3", "XMN4", "XMN6", "XRD", "XCD", "XMD1", "XMD4", "XMD2", "XMD3", "XMD5",
+            "XMB0", "XMB1", "XMB2", "XCB", "XMC0", "XMC0S", "XMC1", "XMC2", "XMC3",
+            "XMPT", "XMPTS", preamp, "XRPA", "XRPB",
+            "XMT0", "XMT0S", "XMF4S", "XMF4", "XMF3", pair, load,
+            "XMCL", "XMRX", "XMRX2", "XMF1", "XMF2", "XMF2S", "XMF5",
+            "XM5", "XM5S", "XM6", "XM6S", "XM6P", "XM7", "XM7A", "XM7B", "XM8", "XM9", "XM9A", "XM9B", "XM10",
+            "XMO0", "XMO1", "XMO2", "XMO3", "XMO4", "XMO5", "XMO6",
+            "XMQ1", "XMQ2", "XMQ5", "XMQ6", "XMQ3", "XMQ4", "XMQ7", "XMQ8", "XMO7", "XMO8", "XMO9", "XMO10"]
+    return order(table, ZCMP_RES, ZCMP_CAPS, plan)
 
 
 class Drawing:
-    def __init__(self, name, ports, near):
+    def __init__(self, name, ports):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.ports = ports
-        self.nets = near + [p for p in ports if p not in near]
-        self.near = len(near)
+        self.nets = list(ports)
         self.drops = []  # (net, x, y_top, layer) vertical drops to the tracks
         self.x = 0.0
 
@@ -376,28 +307,16 @@ class Drawing:
             self.box(NWELL, start - 0.31, -1.81, end + 0.31, top + 0.81)
         self.x = end + GROUP_GAP
 
-    # R_OFF
-    def resistors(self, spec):
-        pitch = 1.6
-        nets = [spec["first"]] + [f"ro{k}" for k in range(1, spec["count"])] + [spec["last"]]
-        for k in range(spec["count"]):
-            x = self.x + 0.2 + k * pitch
-            self.pcell(spec["device"], {"w": f"{spec['w']}u", "l": f"{spec['l']}u", "b": 0}, x, 0.43)
-            if k and k % 2 == 0:
-                self.box(METAL1, x - pitch + 0.02, 0.0, x + 0.48, 0.3)
-            if k % 2 == 1:
-                y = spec["l"] + 0.43
-                self.box(METAL1, x - pitch + 0.02, y + 0.13, x + 0.48, y + 0.43)
-        self.via1_drop(nets[0], self.x + 0.45, 0.15)
-        last = self.x + 0.2 + (spec["count"] - 1) * pitch
-        if spec["count"] % 2:
-            # odd chain ends at the top, so jog aside before the drop
-            y = spec["l"] + 0.43 + 0.28
-            self.box(METAL1, last + 0.02, y - 0.15, last + 1.3, y + 0.15)
-            self.via1_drop(nets[-1], last + 1.2, y)
-        else:
-            self.via1_drop(nets[-1], last + 0.25, 0.15)
-        self.x += spec["count"] * pitch + GROUP_GAP
+    # RESISTORS
+    def resistor(self, device, first, last, w, l):
+        """One resistor PCell with a drop at each end."""
+        x = self.x + 0.2
+        self.pcell(device, {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, 0.43)
+        self.via1_drop(first, x + 0.25, 0.15)
+        y = l + 0.43 + 0.28
+        self.box(METAL1, x + 0.02, y - 0.15, x + 1.3, y + 0.15)
+        self.via1_drop(last, x + 1.2, y)
+        self.x += 1.6 + GROUP_GAP
 
     # MIM CAPACITORS
     def capacitor(self, top_net, bottom_net, w, l):
@@ -422,7 +341,26 @@ class Drawing:
 
     # TRACKS
     def track_y(self, index):
-        return -4.0 - min(index, self.near) * NEAR_PITCH - max(index - self.near, 0) * TRACK_PITCH
+        return -4.0 - index * TRACK_PITCH
+
+    def assign(self):
+        """Left-edge packing: each net takes the lowest track free over its span."""
+        spans = {}
+        for drop in self.drops:
+            left, right = spans.get(drop[0], (drop[1], drop[1]))
+            spans[drop[0]] = (min(left, drop[1]), max(right, drop[1]))
+        ends, index = [], {}
+        for net in sorted(spans, key=lambda n: spans[n][0]):
+            left, right = spans[net][0] - 0.3, max(spans[net][1] + 0.3, spans[net][0] + 0.7)
+            for k, end in enumerate(ends):
+                if end + TRACK_SPACE <= left:
+                    ends[k] = right
+                    index[net] = k
+                    break
+            else:
+                index[net] = len(ends)
+                ends.append(right)
+        return index
 
     def tracks(self):
         for layer in (2, 4):
@@ -431,8 +369,9 @@ class Drawing:
                 if x2 - x1 < 0.41:
                     raise ValueError(f"Metal{layer} drops of {net1} and {net2} {x2 - x1:.3f} um apart at x={x1:.3f}")
 
-        for index, net in enumerate(self.nets):
-            y = self.track_y(index)
+        index = self.assign()
+        for net, k in index.items():
+            y = self.track_y(k)
             xs = [d[1] for d in self.drops if d[0] == net]
             left = min(xs) - 0.3
             self.box(METAL3, left, y - 0.1, max(max(xs) + 0.3, left + 1.0), y + 0.1)
@@ -446,7 +385,7 @@ class Drawing:
 
         for drop in self.drops:
             net, x, ytop = drop[:3]
-            y = self.track_y(self.nets.index(net))
+            y = self.track_y(index[net])
             if len(drop) == 4:
                 self.box(METAL4, x - 0.1, y - 0.145, x + 0.1, ytop)
                 self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -463,17 +402,18 @@ class Drawing:
 
 def draw(name):
     if name == "merrin_zls":
-        drawing = Drawing(name, ZLS_PORTS, ZLS_NEAR)
-        groups, resistors, caps = zls_devices(), ZLS_RESISTORS, ZLS_CAPS
+        drawing, items = Drawing(name, ZLS_PORTS), zls_devices()
     else:
-        drawing = Drawing(name, ZCMP_PORTS, ZCMP_NEAR)
-        groups, resistors, caps = zcmp_devices(), ZCMP_RESISTORS, ZCMP_CAPS
-    for group in groups:
-        drawing.group(group)
-    if resistors:
-        drawing.resistors(resistors)
-    for _, top_net, bottom_net, w, l in caps:
-        drawing.capacitor(top_net, bottom_net, w, l)
+        drawing, items = Drawing(name, ZCMP_PORTS), zcmp_devices()
+    for item in items:
+        if item[0] == "res":
+            _, device, first, last, w, l = item[1]
+            drawing.resistor(device, first, last, w, l)
+        elif item[0] == "cap":
+            _, top_net, bottom_net, w, l = item[1]
+            drawing.capacitor(top_net, bottom_net, w, l)
+        else:
+            drawing.group(item)
     drawing.tracks()
     drawing.write(f"build/gds/{name}.gds")
 

@@ -6,11 +6,11 @@ Xbgr VDDA VSS VREF GBIAS GBIAS IBOSC IBTON IBZLS IBZCMP IBPSW merrin_bgr
 
 * TIMING
 Xosc VDDA VDDD VSS VREF IBOSC FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FCODE6 FCODE7 FCODE8 CLK merrin_osc
-Xton VDDA VDDD VSS VREF IBTON TON_EN TON_DONE merrin_ton
+Xton VDDA VDDD VSS VREF IBTON TON_EN TON_DONE TON_FLAG merrin_ton
 
 * ZERO-CURRENT DETECTION
-Xzls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IBZLS ZLSA ZLSB merrin_zls
-Xzcmp VDDA VDDD VSS ZLSA ZLSB ZCD_EN S2G IBZCMP ZC ZCD merrin_zcmp
+Xzls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN ZARMB IBZLS ZLSA ZLSB merrin_zls
+Xzcmp VDDA VDDD VSS ZLSA ZLSB ZCD_EN TON_FLAG PH_OFF S2G IBZCMP ZC ZCD ZARMB merrin_zcmp
 
 * POWER STAGE AND SEQUENCER
 Xpsw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IBPSW S2G S2GH merrin_psw
@@ -36,4 +36,6 @@ XCW14 S2G VSS cparasitic c=5f
 XCW17 S2GH VSS cparasitic c=5f
 XCW15 ZLSA VSS cparasitic c=5f
 XCW16 ZLSB VSS cparasitic c=5f
+XCW18 TON_FLAG VSS cparasitic c=8f
+XCW19 ZARMB VSS cparasitic c=5f
 .ends merrin

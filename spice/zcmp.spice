@@ -27,14 +27,14 @@ XMN6 run hold VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BLANKING
 * The gain stage waits about 15 ns after S2 turns on, until the replica, followers and preamplifier
-* have left the hold level. The pull-up is fed from a 1 uA source because rundl crosses slowly.
+* have left the hold level. The pull-up is fed from a 0.1 uA source because rundl crosses slowly.
 XRD run rundl VSS rhigh w=0.5u l=200u
 XCD rundl VSS cap_cmim w=8u l=8u
 XMD1 blank rundl VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMD2 blank rundl blp VDDA sg13_hv_pmos w=1u l=0.4u
-XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=2u l=1u
-XMD4 go blank VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XMD5 go blank VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
+XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=1u l=5u          ; 0.1 uA, the crowbar while rundl crosses
+XMD4 go blank VSS VSS sg13_hv_nmos w=0.5u l=4u           ; long, blank rises slowly at each disarm
+XMD5 go blank VDDA VDDA sg13_hv_pmos w=0.5u l=4u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
@@ -50,18 +50,20 @@ XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=2u l=1u
 XMC3 vclamp enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * PREAMPLIFIER
-* Gain near 8 into rppd loads, so the decision stage's offset is divided by it. The pair carries the
-* matching area, and the loads' mismatch is divided by the gain as well.
-XMPT ptail0 pbias VDDA VDDA sg13_hv_pmos w=16u l=2u      ; 4 uA while armed
+* Gain near 7 into rppd loads, so the decision stage's offset is divided by it. The pair carries the
+* matching area, and the loads' mismatch is divided by the gain as well. The pair's well is on VDDA,
+* so its 200 um2 gates load the followers, which settle in the on phase, and not the tail, which
+* then rises in about 20 ns at arm.
+XMPT ptail0 pbias VDDA VDDA sg13_hv_pmos w=12u l=2u      ; 3 uA while armed
 XMPTS ptail ARMB ptail0 VDDA sg13_hv_pmos w=4u l=0.4u
-XMP1 pa INP ptail ptail sg13_hv_pmos w=100u l=2u
-XMP2 pb INN ptail ptail sg13_hv_pmos w=100u l=2u
-XRPA pa VSS VSS rppd w=0.5u l=340u                       ; 175 kOhm, 0.35 V at 2 uA
-XRPB pb VSS VSS rppd w=0.5u l=340u
+XMP1 pa INP ptail VDDA sg13_hv_pmos w=50u l=4u
+XMP2 pb INN ptail VDDA sg13_hv_pmos w=50u l=4u
+XRPA pa VSS VSS rppd w=0.5u l=450u                       ; 234 kOhm, 0.35 V at 1.5 uA
+XRPB pb VSS VSS rppd w=0.5u l=450u
 
 * DECISION STAGE
 * x1 rises as INP passes INN, that is as pa falls below pb.
-XMT0 tail0 pbias VDDA VDDA sg13_hv_pmos w=6u l=2u        ; 1.5 uA while armed
+XMT0 tail0 pbias VDDA VDDA sg13_hv_pmos w=4u l=2u        ; 1 uA while armed
 XMT0S tail ARMB tail0 VDDA sg13_hv_pmos w=2u l=0.4u
 XM1 d1 pb tail tail sg13_hv_pmos w=5u l=1u               ; matches XM2 and XM2B together
 XM2 x1 pa tail tail sg13_hv_pmos w=4u l=1u
@@ -86,8 +88,8 @@ XMF4 tail pboost bsrc VDDA sg13_hv_pmos w=6u l=1u        ; 6x
 XMF4S bsrc ARMB VDDA VDDA sg13_hv_pmos w=4u l=0.4u
 
 * GAIN STAGE
-XM5 x2 x1 x5s VSS sg13_hv_nmos w=2u l=1u
-XM5S x5s go VSS VSS sg13_hv_nmos w=2u l=0.45u
+XM5 x2 x1 x5s VSS sg13_hv_nmos w=6u l=1u                 ; trips close above the clamp level
+XM5S x5s go VSS VSS sg13_hv_nmos w=4u l=0.45u
 XM6 x2s pbias VDDA VDDA sg13_hv_pmos w=4u l=20u          ; 100 nA
 XM6S x2 hold x2s VDDA sg13_hv_pmos w=2u l=0.4u
 XM6P x2 s2gh VDDA VDDA sg13_hv_pmos w=1u l=0.4u          ; x2 preset high until S2 is on

@@ -22,21 +22,27 @@ XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=20u
 XCB pbias VDDA cap_cmim w=30u l=30u
 
 * FOLLOWER SOURCES
-* 1 uA from ZCD_EN, so the followers and the preamplifier's 200 um2 gates have settled by the end of
-* the on phase, and 0.5 uA more from ARMB to the end of the off phase. A 0.1 uA idle level left
+* 0.5 uA from ZCD_EN, so the followers and the preamplifier's 200 um2 gates have settled by the end
+* of the on phase, and 1 uA more from ARMB to the end of the off phase. A 0.1 uA idle level left
 * the outputs 0.6 V short after the whole on phase and still slewing at the crossing.
-XMTA taila pbias VDDA VDDA sg13_hv_pmos w=20u l=10u      ; 1 uA, 200 um2
-XMTB tailb pbias VDDA VDDA sg13_hv_pmos w=20u l=10u
+XMTA taila pbias VDDA VDDA sg13_hv_pmos w=14u l=14u      ; 0.5 uA, 196 um2
+XMTB tailb pbias VDDA VDDA sg13_hv_pmos w=14u l=14u
 XMSA OUTA enb taila VDDA sg13_hv_pmos w=2u l=0.4u
 XMSB OUTB enb tailb VDDA sg13_hv_pmos w=2u l=0.4u
-XMUA boosta pbias VDDA VDDA sg13_hv_pmos w=10u l=10u    ; 0.5 uA
-XMUB boostb pbias VDDA VDDA sg13_hv_pmos w=10u l=10u
+XMUA boosta pbias VDDA VDDA sg13_hv_pmos w=14u l=7u     ; 1 uA
+XMUB boostb pbias VDDA VDDA sg13_hv_pmos w=14u l=7u
 XMVA OUTA ARMB boosta VDDA sg13_hv_pmos w=2u l=0.4u
 XMVB OUTB ARMB boostb VDDA sg13_hv_pmos w=2u l=0.4u
+* A 10 nA trickle keeps each output within about 0.2 V of its level between cycles. Recharging the
+* followers' 0.6 pF from VSS at each enable took the whole on phase and about 100 nA on average.
+XMKA OUTA pbias VDDA VDDA sg13_hv_pmos w=0.5u l=25u
+XMKB OUTB pbias VDDA VDDA sg13_hv_pmos w=0.5u l=25u
 
 * FOLLOWERS
-XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=20u l=10u
-XMFB VSS gateb OUTB OUTB sg13_hv_pmos w=20u l=10u
+* Wide and short for 204 um2, so they stay near weak inversion at 1.5 uA. At w=20u l=10u they ran in
+* strong inversion at about 12 uS and lagged 35 ns behind the gate at V_out 1.0 V.
+XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=60u l=3.4u
+XMFB VSS gateb OUTB OUTB sg13_hv_pmos w=60u l=3.4u
 
 * OFFSET CURRENT
 * 2 MOhm of rppd, so I_off settles well before the earliest trip after ZCD_EN.
