@@ -45,8 +45,8 @@ XCB pbias VDDA cap_cmim w=20u l=20u
 * CLAMP REFERENCE
 XMC0 clref pbias VDDA VDDA sg13_hv_pmos w=2u l=20u       ; 50 nA while enabled
 XMC0S vclamp enb clref VDDA sg13_hv_pmos w=1u l=0.4u
-XMC1 vclamp vclamp vc1 VSS sg13_hv_nmos w=2u l=1u
-XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=2u l=1u
+XMC1 vclamp vclamp vc1 VSS sg13_hv_nmos w=1u l=2u         ; x1 sits about 60 mV under XM5's trip
+XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=1u l=2u
 XMC3 vclamp enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * PREAMPLIFIER
