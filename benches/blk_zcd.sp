@@ -1,7 +1,9 @@
 merrin zero-current detector block bench (merrin_zls and merrin_zcmp)
 .param vdd=3.3 vddd=1.2
 .param vout=3.0 vin=0.5
-.param tstart=50n ton=440n tdead=5n tenable=750n tperiod=11.1u
+.param tstart=50n ton=440n tdead=5n tperiod=11.1u
+* The enable outlasts the off phase at low V_out, 1 mA of peak at least.
+.param tenable={max(750n, 550n+264n/vout)}
 .param toff={tstart+450n}
 .param twindow={tenable+300n}
 .option method=gear reltol=1e-4

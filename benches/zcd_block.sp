@@ -1,7 +1,9 @@
 merrin zero-current core, drawn cells on the inductor's own ramp
 .param vdd=3.3 vddd=1.2
 .param vout=3.0 vin=0.5
-.param tstart=50n ton=440n tdead=5n tenable=750n tperiod=11.1u
+.param tstart=50n ton=440n tdead=5n tperiod=11.1u
+* The enable outlasts the off phase at low V_out, 1 mA of peak at least.
+.param tenable={max(750n, 550n+264n/vout)}
 .param toff={tstart+450n}
 .param twindow={tenable+300n}
 .option method=gear reltol=1e-4
@@ -97,9 +99,9 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 
 * LOOP DELAY
 * From the replica's crossing (the follower gates equal) to S2's gate falling through half its swing
-.meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+20n}
+.meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+2n}
 .meas tran loop_ns param='(ts2off-trep)*1e9'
-.meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+20n}
+.meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+2n}
 .meas tran lead_ns param='1e9*irep*220u/vout'
 
 * SUPPLY CURRENT OF BOTH CELLS

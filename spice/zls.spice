@@ -62,8 +62,8 @@ XMOA rsteer s2gr gatea VSS sg13_hv_nmos w=1u l=0.45u
 XMOB rsteer s2gb gateb VSS sg13_hv_nmos w=1u l=0.45u
 
 * S2 REPLICA AND HOLD, LX1 SIDE
-* Fourteen w=0.35u l=0.45u devices in series against S2's low-power half (w=13u l=0.45u ng=2) make
-* N = 520, so T_d = N L / R_off is about 57 ns, sized to the loop delay. Resize the stack with S2.
+* Eleven w=0.35u l=0.45u devices in series against S2's low-power half (w=13u l=0.45u ng=2) make
+* N = 409, so T_d = N L / R_off is about 45 ns, sized to the loop delay. Resize the stack with S2.
 XMR1 gatea s2gr rep1 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR2 rep1 s2gr rep2 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR3 rep2 s2gr rep3 VSS sg13_hv_nmos w=0.35u l=0.45u
@@ -74,11 +74,8 @@ XMR7 rep6 s2gr rep7 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR8 rep7 s2gr rep8 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR9 rep8 s2gr rep9 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMR10 rep9 s2gr rep10 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMR11 rep10 s2gr rep11 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMR12 rep11 s2gr rep12 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMR13 rep12 s2gr rep13 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMR14 rep13 s2gr LX1 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRH gatea s2ghr LX1 VSS sg13_hv_nmos w=0.3u l=0.7u       ; S2H over 830, T_d 1.6 times the low-power one
+XMR11 rep10 s2gr LX1 VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRH gatea s2ghr LX1 VSS sg13_hv_nmos w=0.35u l=0.7u      ; S2H over 700, T_d 1.6 times the low-power one
 XMH gatea s2gb VSS VSS sg13_hv_nmos w=0.6u l=1u          ; about 3 kOhm, sets the hold offset
 
 * MATCHING DUMMIES, GROUND SIDE
@@ -92,10 +89,7 @@ XMRD7 repd6 s2gr repd7 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRD8 repd7 s2gr repd8 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRD9 repd8 s2gr repd9 VSS sg13_hv_nmos w=0.35u l=0.45u
 XMRD10 repd9 s2gr repd10 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRD11 repd10 s2gr repd11 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRD12 repd11 s2gr repd12 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRD13 repd12 s2gr repd13 VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRD14 repd13 s2gr VSS VSS sg13_hv_nmos w=0.35u l=0.45u
-XMRHD gateb s2ghr VSS VSS sg13_hv_nmos w=0.3u l=0.7u
+XMRD11 repd10 s2gr VSS VSS sg13_hv_nmos w=0.35u l=0.45u
+XMRHD gateb s2ghr VSS VSS sg13_hv_nmos w=0.35u l=0.7u
 XMHD gateb s2gb VSS VSS sg13_hv_nmos w=0.6u l=1u
 .ends
