@@ -9,6 +9,7 @@ merrin zero-current core, drawn cells on the inductor's own ramp
 .option method=gear reltol=1e-4
 
 .include ../spice/bgr.spice
+* The reference is bench circuitry here, as S1 to S4 are, because it is not drawn.
 .include ../spice/lvlup.spice
 .include ../spice/zls.spice
 .include ../spice/zcmp.spice
@@ -97,18 +98,26 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .meas tran ires find i(vil) when v(s2g)={vdd/2} fall=1 td={toff+tdead+5n}
 .meas tran residual_pct param='100*ires/ipk'
 
-* LOOP DELAY
-* From the replica's crossing (the follower gates equal) to S2's gate falling through half its swing
-.meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+2n}
-.meas tran loop_ns param='(ts2off-trep)*1e9'
-.meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=1 td={toff+tdead+2n}
-.meas tran lead_ns param='1e9*irep*220u/vout'
-
 * SUPPLY CURRENT OF BOTH CELLS
 * Mean over one whole 90 kHz period from the enable, so the edges and the recovery of the bias lines count
 .meas tran qa1 integ i(vddz) from={tstart} to={tstart+tperiod}
 .meas tran qa2 integ i(vddc) from={tstart} to={tstart+tperiod}
 .meas tran qd integ i(vdddz) from={tstart} to={tstart+tperiod}
 .meas tran zcd_na param='-1e9*(qa1+qa2+qd)/tperiod'
+
+* LOOP DELAY
+* From the replica's last crossing before S2's turn-off (the follower gates equal) to S2's gate falling
+* through half its swing. The gates cross once more at S2's turn-on as they leave the hold.
+.csparam toff={toff} tdead={tdead} vout={vout} vhalf={vdd/2}
+.control
+run
+meas tran ton2 when v(s2g)=$&vhalf rise=1 td=$&toff
+meas tran toff2 when v(s2g)=$&vhalf fall=1 td=$&ton2
+meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=last from=$&ton2 to=$&toff2
+meas tran irep find i(vil) at=$&trep
+let loop_ns = (toff2-trep)*1e9
+let lead_ns = 1e9*irep*220u/$&vout
+print loop_ns lead_ns
+.endc
 
 .end

@@ -72,6 +72,10 @@ ZCMP, ZCMP_RES, ZCMP_CAPS = netlist("spice/zcmp.spice", "merrin_zcmp")
 ZLS_PORTS = "VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN ARMB IB OUTA OUTB".split()
 ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN TON_FLAG PH_OFF S2G IB ZC ZCD ARMB".split()
 
+# signal nodes, kept off the tracks of switching nets
+ZLS_QUIET = "gatea gateb OUTA OUTB rsteer ro10".split()
+ZCMP_QUIET = "INP INN pa pb x1 d1 tail fb vclamp".split()
+
 
 
 def split(devices, name, parts):
@@ -193,8 +197,8 @@ def zcmp_devices():
     load = [dummy("n", "VSS", 0.5, 1)] + load + [dummy("n", "VSS", 0.5, 1)]
 
     plan = ["XLS", "XMA3", "XMA4", "XMA1", "XMA2", "XLA", "XMS1", "XMS3", "XMS2", "XMS4",
-            "XMN1", "XMN2", "XMN5", "XMN3", "XMN4", "XMN6", "XRD", "XCD", "XMD1", "XMD4", "XMD2", "XMD3", "XMD5",
-            "XMB0", "XMB1", "XMB2", "XCB", "XMC0", "XMC0S", "XMC1", "XMC2", "XMC3",
+            "XMN1", "XMN2", "XMN5", "XMN3", "XMN4", "XMN6", "XRD", "XCD", "XMD1", "XMD4", "XMD6", "XMD2", "XMD3", "XMD5",
+            "XMB0", "XMB1", "XMB2", "XCB", "XMC0", "XMC1", "XMC2",
             "XMPT", "XMPTS", preamp, "XRPA", "XRPB",
             "XMT0", "XMT0S", "XMF4S", "XMF4", "XMF3", pair, load,
             "XMCL", "XMRX", "XMRX2", "XMF1", "XMF2", "XMF2S", "XMF5",
@@ -205,11 +209,12 @@ def zcmp_devices():
 
 
 class Drawing:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, quiet):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.ports = ports
+        self.quiet = quiet
         self.nets = list(ports)
         self.drops = []  # (net, x, y_top, layer) vertical drops to the tracks
         self.x = 0.0
@@ -349,8 +354,11 @@ class Drawing:
         for drop in self.drops:
             left, right = spans.get(drop[0], (drop[1], drop[1]))
             spans[drop[0]] = (min(left, drop[1]), max(right, drop[1]))
-        ends, index = [], {}
-        for net in sorted(spans, key=lambda n: spans[n][0]):
+
+        # signal nodes first, each on a track of its own with an empty one beside it
+        index = {net: 2 * k for k, net in enumerate(n for n in self.quiet if n in spans)}
+        ends = [float("inf")] * (2 * len(index))
+        for net in sorted((n for n in spans if n not in index), key=lambda n: spans[n][0]):
             left, right = spans[net][0] - 0.3, max(spans[net][1] + 0.3, spans[net][0] + 0.7)
             for k, end in enumerate(ends):
                 if end + TRACK_SPACE <= left:
@@ -402,9 +410,9 @@ class Drawing:
 
 def draw(name):
     if name == "merrin_zls":
-        drawing, items = Drawing(name, ZLS_PORTS), zls_devices()
+        drawing, items = Drawing(name, ZLS_PORTS, ZLS_QUIET), zls_devices()
     else:
-        drawing, items = Drawing(name, ZCMP_PORTS), zcmp_devices()
+        drawing, items = Drawing(name, ZCMP_PORTS, ZCMP_QUIET), zcmp_devices()
     for item in items:
         if item[0] == "res":
             _, device, first, last, w, l = item[1]

@@ -33,8 +33,11 @@ XCD rundl VSS cap_cmim w=8u l=8u
 XMD1 blank rundl VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMD2 blank rundl blp VDDA sg13_hv_pmos w=1u l=0.4u
 XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=1u l=5u          ; 0.1 uA, the crowbar while rundl crosses
-XMD4 go blank VSS VSS sg13_hv_nmos w=0.5u l=4u           ; long, blank rises slowly at each disarm
-XMD5 go blank VDDA VDDA sg13_hv_pmos w=0.5u l=4u
+* go rises at full strength. Its pull-down is limited to about 0.2 uA, the crowbar while blank rises
+* slowly at each disarm.
+XMD4 go blank gon VSS sg13_hv_nmos w=0.6u l=0.45u
+XMD6 gon IB VSS VSS sg13_hv_nmos w=2u l=2.5u
+XMD5 go blank VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=10u
@@ -43,11 +46,11 @@ XMB2 pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=20u
 XCB pbias VDDA cap_cmim w=20u l=20u
 
 * CLAMP REFERENCE
-XMC0 clref pbias VDDA VDDA sg13_hv_pmos w=2u l=20u       ; 50 nA while enabled
-XMC0S vclamp enb clref VDDA sg13_hv_pmos w=1u l=0.4u
+* Runs whenever VDDA is up. Charged from VSS at each enable, 50 nA took about 2 us through the drawn wiring,
+* and the rising clamp lifted x1 over the trip level at the end of the blanking.
+XMC0 vclamp pbias VDDA VDDA sg13_hv_pmos w=1u l=25u      ; 20 nA
 XMC1 vclamp vclamp vc1 VSS sg13_hv_nmos w=1u l=2u         ; x1 sits about 60 mV under XM5's trip
 XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=1u l=2u
-XMC3 vclamp enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 
 * PREAMPLIFIER
 * Gain near 7 into rppd loads, so the decision stage's offset is divided by it. The pair carries the

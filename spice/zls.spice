@@ -45,7 +45,7 @@ XMFA VSS gatea OUTA OUTA sg13_hv_pmos w=60u l=3.4u
 XMFB VSS gateb OUTB OUTB sg13_hv_pmos w=60u l=3.4u
 
 * OFFSET CURRENT
-* 2 MOhm of rppd, so I_off settles well before the earliest trip after ZCD_EN.
+* 2 MOhm of rppd. Its RC leaves I_off about 1% high 400 ns after ZCD_EN, the earliest trip.
 XRO1 VOUT ro1 VSS rppd w=0.5u l=385u
 XRO2 ro1 ro2 VSS rppd w=0.5u l=385u
 XRO3 ro2 ro3 VSS rppd w=0.5u l=385u
