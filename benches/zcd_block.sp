@@ -106,18 +106,11 @@ XLN zcdl zcd 0 0 sg13_lv_nmos w=0.74u l=0.13u
 .meas tran zcd_na param='-1e9*(qa1+qa2+qd)/tperiod'
 
 * LOOP DELAY
-* From the replica's last crossing before S2's turn-off (the follower gates equal) to S2's gate falling
-* through half its swing. The gates cross once more at S2's turn-on as they leave the hold.
-.csparam toff={toff} tdead={tdead} vout={vout} vhalf={vdd/2}
-.control
-run
-meas tran ton2 when v(s2g)=$&vhalf rise=1 td=$&toff
-meas tran toff2 when v(s2g)=$&vhalf fall=1 td=$&ton2
-meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=last from=$&ton2 to=$&toff2
-meas tran irep find i(vil) at=$&trep
-let loop_ns = (toff2-trep)*1e9
-let lead_ns = 1e9*irep*220u/$&vout
-print loop_ns lead_ns
-.endc
+* From the replica's last crossing (the follower gates equal) before the current's zero to S2's gate falling
+* through half its swing. The gates also cross at S2's turn-on, as they leave the hold.
+.meas tran trep when v(xzls.gatea)=v(xzls.gateb) rise=last from={toff+tdead+2n} to={toff+tdead+211n/vout}
+.meas tran loop_ns param='(ts2off-trep)*1e9'
+.meas tran irep find i(vil) when v(xzls.gatea)=v(xzls.gateb) rise=last from={toff+tdead+2n} to={toff+tdead+211n/vout}
+.meas tran lead_ns param='1e9*irep*220u/vout'
 
 .end

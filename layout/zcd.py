@@ -199,7 +199,7 @@ def zcmp_devices():
     plan = ["XLS", "XMA3", "XMA4", "XMA1", "XMA2", "XLA", "XMS1", "XMS3", "XMS2", "XMS4",
             "XMN1", "XMN2", "XMN5", "XMN3", "XMN4", "XMN6", "XRD", "XCD", "XMD1", "XMD4", "XMD6", "XMD2", "XMD3", "XMD5",
             "XMB0", "XMB1", "XMB2", "XCB", "XMC0", "XMC1", "XMC2",
-            "XMPT", "XMPTS", preamp, "XRPA", "XRPB",
+            "XMPT", "XMPTS", "XMPK", preamp, "XRPA", "XRPB",
             "XMT0", "XMT0S", "XMF4S", "XMF4", "XMF3", pair, load,
             "XMCL", "XMRX", "XMRX2", "XMF1", "XMF2", "XMF2S", "XMF5",
             "XM5", "XM5S", "XM6", "XM6S", "XM6P", "XM7", "XM7A", "XM7B", "XM8", "XM9", "XM9A", "XM9B", "XM10",

@@ -27,12 +27,12 @@ XMN6 run hold VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u
 
 * BLANKING
 * The gain stage waits about 15 ns after S2 turns on, until the replica, followers and preamplifier
-* have left the hold level. The pull-up is fed from a 0.1 uA source because rundl crosses slowly.
+* have left the hold level. The pull-up is fed from a 1 uA source because rundl crosses slowly.
 XRD run rundl VSS rhigh w=0.5u l=200u
 XCD rundl VSS cap_cmim w=8u l=8u
 XMD1 blank rundl VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMD2 blank rundl blp VDDA sg13_hv_pmos w=1u l=0.4u
-XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=1u l=5u          ; 0.1 uA, the crowbar while rundl crosses
+XMD3 blp pbias VDDA VDDA sg13_hv_pmos w=2u l=1u          ; 1 uA, so run's edge cannot pull blank down
 * go rises at full strength. Its pull-down is limited to about 0.2 uA, the crowbar while blank rises
 * slowly at each disarm.
 XMD4 go blank gon VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -59,6 +59,9 @@ XMC2 vc1 vc1 VSS VSS sg13_hv_nmos w=1u l=2u
 * then rises in about 20 ns at arm.
 XMPT ptail0 pbias VDDA VDDA sg13_hv_pmos w=12u l=2u      ; 3 uA while armed
 XMPTS ptail ARMB ptail0 VDDA sg13_hv_pmos w=4u l=0.4u
+* A 20 nA trickle holds the tail within about 0.3 V of its armed level. With the well on VDDA the pair
+* needs some 1.3 V at tt, and charging the tail from the followers' level took the whole flag lead.
+XMPK ptail pbias VDDA VDDA sg13_hv_pmos w=1u l=25u
 XMP1 pa INP ptail VDDA sg13_hv_pmos w=50u l=4u
 XMP2 pb INN ptail VDDA sg13_hv_pmos w=50u l=4u
 XRPA pa VSS VSS rppd w=0.5u l=450u                       ; 234 kOhm, 0.35 V at 1.5 uA
