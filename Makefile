@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-ioff zcd-offset zcd-release clean
 
 all: seq
 
@@ -44,6 +44,12 @@ zcd-loop:
 
 zcd-replica:
 	signoff sim $(CONFIG) zcd_replica --corner tt,ss_cold,ff_hot --at vout=1.0,3.0 --samples 10 -j 2
+
+zcd-ioff:
+	signoff sim $(CONFIG) zcd_ioff --corner tt,ss_cold,ff_hot -j 2
+
+zcd-offset:
+	signoff sim $(CONFIG) zcd_offset --corner tt,ss_cold,ff_hot --samples 10 -j 2
 
 zcd-release:
 	signoff sim $(CONFIG) blk_zcd --corner tt,ss_cold,ff_hot --at vout=2.0 --at vin=0.3,0.4,0.5 -j 2
