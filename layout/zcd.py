@@ -74,7 +74,7 @@ ZCMP_PORTS = "VDDA VDDD VSS INP INN ZCD_EN TON_FLAG PH_OFF S2G IB ZC ZCD ARMB".s
 
 # signal nodes, kept off the tracks of switching nets
 ZLS_QUIET = "gatea gateb OUTA OUTB rsteer ro10".split()
-ZCMP_QUIET = "INP INN pa pb x1 d1 tail fb vclamp".split()
+ZCMP_QUIET = "INP INN pa pb x1 d1 tail fb vclamp blank rundl go x2".split()
 
 
 
