@@ -33,3 +33,9 @@ The current is above the 270 nA target on the schematics too. The largest shares
 | fb3a544 | tt | 1.0 V | 18.4 ns | +85.3% | 1,266 nA |
 
 On fb3a544 the blanking node was still pulled down by about 1.4 V at S2's turn-on, so the gain stage was enabled while the preamplifier, which settles with a time constant near 20 ns after the arm, still stood on the tripped side.
+
+On babeb88 (blanking nodes on tracks of their own) the false trip at tt was gone, and the decision and gain stages switched at the crossing, but the drawn core no longer tripped at all (`signoff sim signoff/merrin_zcd.toml zcd_block --corner tt --at vout=1.0,3.0 -j 2`, no value for ts2off at either V_out). With the nodes written out at V_out 3.0 V, x3 rose at the crossing and x4 stopped at 2.7 V: the IB line of the comparator stood at 0.46 to 0.49 V and the sink of the second edge stage (XM10, w=20u l=0.5u on IB) carried almost nothing. The cause was not traced.
+
+## Offset
+
+`signoff sim build/scratch/zcd.toml zcd_loop --corner tt --schematic --samples 10 -j 1` on commit 4755d04 gives the comparator alone (preamplifier and decision stage) a trip sigma of 1.8 mV (-3.67 to +1.29 mV), a preamplifier gain of 4.99 to 5.49 and a loop gain of 0.46 to 0.67. The decision stage's small pair and mirror, divided by a gain near 5, dominate. The offset of the whole path (followers and their sources included) is read by benches/zcd_offset.sp, which was not run, so the 0.9 mV target is not shown and is missed by the comparator alone.
