@@ -88,7 +88,7 @@ XMRX2 rx IB VSS VSS sg13_hv_nmos w=2u l=10u              ; 50 nA against the cla
 XMF1 fb fb VSS VSS sg13_hv_nmos w=1u l=1u
 XMF2 pboost fb flim VSS sg13_hv_nmos w=1u l=1u
 XMF2S flim run flims VSS sg13_hv_nmos w=1u l=0.45u
-XMF5 flims IB VSS VSS sg13_hv_nmos w=4u l=1u               ; 1 uA cap, small, because in triode it pulled IB down 0.1 V for microseconds
+XMF5 flims IB VSS VSS sg13_hv_nmos w=40u l=10u            ; 1 uA cap
 XMF3 pboost pboost VDDA VDDA sg13_hv_pmos w=1u l=1u
 XMF4 tail pboost bsrc VDDA sg13_hv_pmos w=6u l=1u        ; 6x
 XMF4S bsrc ARMB VDDA VDDA sg13_hv_pmos w=4u l=0.4u
