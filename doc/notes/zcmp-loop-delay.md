@@ -34,7 +34,7 @@ The current is above the 270 nA target on the schematics too. The largest shares
 
 On fb3a544 the blanking node was still pulled down by about 1.4 V at S2's turn-on, so the gain stage was enabled while the preamplifier, which settles with a time constant near 20 ns after the arm, still stood on the tripped side.
 
-On babeb88 (blanking nodes on tracks of their own) the false trip at tt was gone, and the decision and gain stages switched at the crossing, but the drawn core no longer tripped at all (`signoff sim signoff/merrin_zcd.toml zcd_block --corner tt --at vout=1.0,3.0 -j 2`, no value for ts2off at either V_out). With the nodes written out at V_out 3.0 V, x3 rose at the crossing and x4 stopped at 2.7 V: the IB line of the comparator stood at 0.46 to 0.49 V and the sink of the second edge stage (XM10, w=20u l=0.5u on IB) carried almost nothing. An operating point of the same diode with 50 nA gives 0.604 V and 3.3 uA in XM10 (kit models at tt), so the reference gave the comparator a small part of its 50 nA in that run. The reference is bench circuitry in this configuration since ae7991a. The cause was not traced further.
+On babeb88 (blanking nodes on tracks of their own) the false trip at tt was gone, and the decision and gain stages switched at the crossing, but the drawn core no longer tripped at all (`signoff sim signoff/merrin_zcd.toml zcd_block --corner tt --at vout=1.0,3.0 -j 2`, no value for ts2off at either V_out). With the nodes written out at V_out 3.0 V, x3 rose at the crossing and x4 stopped at 2.7 V: the IB line of the comparator stood at 0.46 to 0.49 V and the sink of the second edge stage (XM10, w=20u l=0.5u on IB) carried almost nothing. An operating point of the same diode with 50 nA gives 0.604 V and 3.3 uA in XM10 (kit models at tt), so the reference gave the comparator a small part of its 50 nA in that run. The reference itself held 50 nA into each block and VREF at 0.503 V throughout, and the comparator's IB line fell from 0.605 to 0.49 V at the trip and stayed there. A smaller boost cap device (XMF5 at w=4u l=1u instead of w=40u l=10u, commit 6b2faa4) did not bring the trip back at tt (same command, both V_out), so it was reverted. The cause was not traced further.
 
 ## Offset
 
