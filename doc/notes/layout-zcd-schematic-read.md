@@ -14,6 +14,6 @@ The Metal3 tracks are packed by the left-edge rule. A net takes the lowest track
 | packed tracks, signal-path order (replica of 14) | 1,694 fF | 1,795 fF | 68, 65 fF | 96, 78 fF | 60, 48 fF | 51 fF |
 | signal nodes on tracks of their own (commit after fb3a544) | 1,689 fF | 1,984 fF | 44, 44 fF | 51, 47 fF | 31, 30 fF | 31 fF |
 
-These sums include the coupling between a device's own terminals, which the plan does not count as wiring: about 25 fF of gatea's 44 fF is the follower's own gate to source. signoff's wiring figures for the cells of commit 4d72e25 were 1,656 fF (merrin_zls) and 1,795 fF (merrin_zcmp), against 500 fF for both.
+These sums include the coupling between a device's own terminals, which the plan does not count as wiring: about 25 fF of gatea's 44 fF is the follower's own gate to source. signoff's wiring figures were 1,656 fF (merrin_zls) and 1,795 fF (merrin_zcmp) on commit 4d72e25, and 1,689 fF and 1,984 fF on commit eb06c6c (`signoff run signoff/merrin_zcd.toml --only drc,lvs,pex,faults -j 2`, where DRC, LVS and the planted Via1 fault all passed), against 500 fF for both.
 
 The packed tracks took about 15% off the totals and the separate tracks halved the coupling on the signal nodes, but the cells are still one row each, 529 by 402 um and 730 by 474 um, and no signal node meets 10 fF. The switching nets (s2gr 200 fF, enb 192 fF, run 136 fF, ARMB 119 fF) run the length of the row, which is most of the extracted current. The row is long because every device is drawn with one finger, so the 200 um2 pairs alone take 60 to 100 um each. The compact drawing of the plan (matched groups in two rows, multi-finger devices, Metal1 and Metal2 between neighbours, R_off folded) was not drawn.
