@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: gds psw-s1 psw-fast-low-supply psw-lo psw-hi-ss psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -15,7 +15,7 @@ build/seq/merrin_seq.json: rtl/merrin_seq.sv syn/merrin_seq.tcl
 	MERRIN_LIBERTY=$(LIBERTY) MERRIN_OUT=build/seq TMPDIR=/tmp yosys -q -l build/seq/yosys.log -c syn/merrin_seq.tcl
 
 build/seq/merrin_seq.spice: build/seq/merrin_seq.json python/merrin/seqnet.py
-	PYTHONPATH=python $(PYTHON) -m merrin.seqnet $< $(CELLS_SPICE) $@
+	PYTHONPATH=python $(PYTHON) -m merrin.seqnet $< $(CELLS_SPICE) $@ --ports "EN CLK TON_DONE ZC PH_ON PH_OFF TON_EN ZCD_EN OFF_DONE"
 
 # CONVERTER AT TYPICAL
 typ: seq
@@ -77,8 +77,11 @@ psw-fast-low-supply: seq
 psw-lo: seq
 	signoff sim $(CONFIG) psw_lo --corner tt --at vout=0.5,2.0 --at periods=6 -j 2
 
+psw-hi-ss: seq
+	signoff sim $(CONFIG) psw_lo --corner ss_cold --at vin=1.3 --at code=400 --at hp=1 --at rs=2273 --at vout=2.3,2.5,2.9 --at period=1e-6 --at periods=4 -j 2
+
 psw-hi-low-vout: seq
-	signoff sim $(CONFIG) psw_lo --corner tt --at vin=1.3 --at code=400 --at hp=1 --at rs=2250 --at vout=0.5 --at period=1e-6 --at periods=6
+	signoff sim $(CONFIG) psw_lo --corner tt --at vin=1.3 --at code=400 --at hp=1 --at rs=2273 --at vout=0.5 --at period=1e-6 --at periods=6
 
 # ZERO-CURRENT CORE LAYOUT
 gds:

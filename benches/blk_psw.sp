@@ -38,7 +38,7 @@ VZC zc_src 0 pulse(0 {vdd} {tstart+ton+toff-1n} 2n 2n 30n {period})
 RZC zc_src zc 1k
 
 * DEVICE UNDER TEST
-XPSW vin lx1 lx2 vout vdrv vddd 0 hp ph_on ph_off zc ib s2g s2gh merrin_psw
+XPSW vin lx1 lx2 vout vdrv vddd 0 hp ph_on ph_off zc ib s2g s2gh off_done merrin_psw
 
 * ZERO-CURRENT REPLICA LOAD
 XREP rep_drain s2g 0 0 sg13_hv_nmos w=4u l=0.45u

@@ -32,8 +32,8 @@ Rzero zero 0 1k
 Xbgr vdda 0 vref gbias gbias ibosc ibton ibzls ibzcmp ibpsw merrin_bgr
 Xosc vdda vddd 0 vref ibosc zero zero f2 zero zero f5 zero zero zero clk merrin_osc
 Xton vdda vddd 0 vref ibton ton_en ton_done merrin_ton
-Xpsw vin lx1 lx2 vout vdrv vddd 0 zero ph_on ph_off zc ibpsw s2g s2gh merrin_psw
-Xseq en clk ton_done zcd ph_on ph_off ton_en zcd_en vddd 0 merrin_seq
+Xpsw vin lx1 lx2 vout vdrv vddd 0 zero ph_on ph_off zc ibpsw s2g s2gh off_done merrin_psw
+Xseq en clk ton_done zcd ph_on ph_off ton_en zcd_en off_done vddd 0 merrin_seq
 Rzc zc 0 1k
 Rzcd zcd 0 1k
 Xload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
@@ -42,12 +42,27 @@ Xload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
 * The oscillator latch is set for the operating point, which the simulator would otherwise find balanced with the ramp still.
 .ic v(vout)={vout} v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
 .control
-save v(vout) i(vl) v(ph_off) v(ph_on) v(clk)
+save v(vout) i(vl) v(lx1) v(ph_off) v(ph_on) v(clk) v(off_done) v(xpsw.rise) v(xpsw.rev_b) v(s2g)
 tran 1n 36u
+set filetype=binary
+write no_trip.raw
 meas tran vout_start find v(vout) at=1u
 meas tran vout_end find v(vout) at=36u
 meas tran il_min min i(vl) from=1u to=36u
 meas tran il_max max i(vl) from=1u to=36u
 let lost_nj = 0.5*10u*(vout_start^2 - vout_end^2)*1e9
 print lost_nj
+
+* LAST WHOLE MISSED TRIP
+* The current at the fall of PH_OFF, against the peak of the on phase before it.
+meas tran t_end when v(ph_off)=0.6 fall=last
+meas tran t_start when v(ph_off)=0.6 rise=last
+let t_peak_from = t_start - 600n
+meas tran ipk_ma max i(vl) from=$&t_peak_from to=$&t_start
+meas tran iend_ma find i(vl) at=$&t_end
+let reverse_pct = -100*iend_ma/ipk_ma
+let off_ns = (t_end - t_start)*1e9
+echo "reverse_pct = $&reverse_pct"
+echo "off_ns = $&off_ns"
+echo "lost_nj = $&lost_nj"
 .endc

@@ -36,7 +36,7 @@ Xload_osc ibosc ibosc 0 0 sg13_hv_nmos w=1u l=4u
 Xload_ton ibton ibton 0 0 sg13_hv_nmos w=1u l=4u
 Xload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
 Xload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
-Xpsw vin lx1 lx2 vout vdrv vddd 0 hp ph_on ph_off zc ibpsw s2g s2gh merrin_psw
+Xpsw vin lx1 lx2 vout vdrv vddd 0 hp ph_on ph_off zc ibpsw s2g s2gh off_done merrin_psw
 Xrep rep_drain s2g 0 0 sg13_hv_nmos w=4u l=0.45u
 Rrep vdda rep_drain 100k
 

@@ -6,6 +6,7 @@ module seq_reset;
     logic clk = 1'b0;
     logic ton_done = 1'b0;
     logic zc = 1'b0;
+    logic off_done = 1'b0;
     logic ph_on, ph_off, ton_en, zcd_en;
     int unknowns = 0;
     int samples = 0;

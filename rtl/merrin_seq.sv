@@ -7,13 +7,15 @@ module merrin_seq (
     output logic ph_on,
     output logic ph_off,
     output logic ton_en,
-    output logic zcd_en
+    output logic zcd_en,
+    input  logic off_done   // the power stage has opened S2 and S4, after zc or after its reverse-current backup
 );
 
     logic idle;
     logic on_clear;
     logic off_clear;
-    logic period_end;   // a clock edge that found the off phase still running
+    logic off_timed;    // off phase started by ton_done
+    logic off_forced;   // off phase started by a clock edge that found the on phase running
 
     assign idle = ~(ph_on | ph_off);
 
@@ -28,21 +30,23 @@ module merrin_seq (
             ph_on <= idle;
 
     // OFF PHASE
-    assign off_clear = ~en | zc | period_end;
+    // The off phase runs until zero current. A clock edge inside it starts nothing, and one inside the
+    // on phase (a lost ton_done) ends the on phase into an off phase.
+    assign off_clear = ~en | zc | off_done;
 
     always_ff @(posedge ton_done or posedge off_clear)
         if (off_clear)
-            ph_off <= 1'b0;
+            off_timed <= 1'b0;
         else
-            ph_off <= 1'b1;
+            off_timed <= 1'b1;
 
-    // A late off phase is ended by the next clock edge, which then starts no on phase.
-    always_ff @(posedge clk or negedge ph_off)
-        if (!ph_off)
-            period_end <= 1'b0;
+    always_ff @(posedge clk or posedge off_clear)
+        if (off_clear)
+            off_forced <= 1'b0;
         else
-            period_end <= 1'b1;
+            off_forced <= off_forced | ph_on;
 
+    assign ph_off = off_timed | off_forced;
     assign ton_en = ph_on;
     assign zcd_en = ph_on | ph_off;
 

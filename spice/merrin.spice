@@ -13,8 +13,8 @@ Xzls VDDA VDDD VSS VOUT LX1 S2G S2GH ZCD_EN IBZLS ZLSA ZLSB merrin_zls
 Xzcmp VDDA VDDD VSS ZLSA ZLSB ZCD_EN S2G IBZCMP ZC ZCD merrin_zcmp
 
 * POWER STAGE AND SEQUENCER
-Xpsw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IBPSW S2G S2GH merrin_psw
-Xseq EN CLK TON_DONE ZCD PH_ON PH_OFF TON_EN ZCD_EN VDDD VSS merrin_seq
+Xpsw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IBPSW S2G S2GH OFF_DONE merrin_psw
+Xseq EN CLK TON_DONE ZCD PH_ON PH_OFF TON_EN ZCD_EN OFF_DONE VDDD VSS merrin_seq
 
 * WIRE LOADS
 * Bias and reference lines cross the whole floor plan, about 200 um each.

@@ -35,7 +35,7 @@ XOUT left out vdrv vss merrin_psw_inv wn=1u wp=2u
 XOUTB out outb vdrv vss merrin_psw_inv wn=1u wp=2u
 .ends
 
-.subckt merrin_psw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IB S2G S2GH
+.subckt merrin_psw VIN LX1 LX2 VOUT VDRV VDDD VSS HP PH_ON PH_OFF ZC IB S2G S2GH OFF_DONE
 
 * BIAS
 XMB IB IB VSS VSS sg13_hv_nmos w=2u l=2u          $ long L keeps the mirror legs free of DIBL
@@ -88,9 +88,39 @@ XCW7 lx2_low VSS cparasitic c=3f
 XMPA armed ponb VDRV VDRV sg13_hv_pmos w=1u l=0.45u
 XMZ1 armed ZC zc_mid VSS sg13_hv_nmos w=1u l=0.45u
 XMZ2 zc_mid poff VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMZ3 armed reverse zc_mid VSS sg13_hv_nmos w=1u l=0.45u
 XGA armed done VDRV VSS merrin_psw_inv
 XMK5 armed done VDRV VDRV sg13_hv_pmos w=0.4u l=2u
 XMK6 armed done VSS VSS sg13_hv_nmos w=0.4u l=2u
+XOD armed OFF_DONE VDDD VSS merrin_psw_inv wn=1u wp=2u  $ gates at VDRV level, PMOS off while armed is high
+XCW18 OFF_DONE VSS cparasitic c=3f
+
+* REVERSE-CURRENT BACKUP
+* Ends the off phase when ZC never comes. XMRS compares LX1 with its reference diode XMRR, and its
+* pull-up is 1.25 times the diode current, so rise leaves VSS as LX1 crosses about -10 mV with S2 on.
+* The threshold sits below zero because the first stage needs about 20 ns to swing at the 0.9 mV/ns
+* of LX1 near zero current, so the off phase ends near zero current. Bias flows only while S2 is on,
+* and the output is masked with HP high, where S2 is about 8 Ohm and -10 mV is half the peak current.
+XMBR rref IB VSS VSS sg13_hv_nmos w=40u l=2u          $ 20 times IB, 1 uA
+XMBE vpr S2G rref VSS sg13_hv_nmos w=2u l=0.45u
+XMPR vpr vpr VDRV VDRV sg13_hv_pmos w=4u l=0.45u
+XMPQ vpr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u     $ parks the mirror off
+XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=4u l=0.45u
+XMRR vbr vbr VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMRS rise vbr LX1 VSS sg13_hv_nmos w=2u l=0.45u
+XMPU rise vpr VDRV VDRV sg13_hv_pmos w=5u l=0.45u
+XMRD rise s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ holds rise low while S2 is open
+XMVD vbr s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCW19 rise VSS cparasitic c=2f
+XCW20 vbr VSS cparasitic c=2f
+
+* Current-limited stage into logic. It draws current only once rise has tripped.
+XMRI rev_b rise rev_tail VSS sg13_hv_nmos w=2u l=0.45u
+XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=10u l=0.45u   $ 5 uA against the 2.5 uA load
+XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=10u l=0.45u
+XMRH rev_b S2G VDRV VDRV sg13_hv_pmos w=1u l=0.45u     $ parks rev_b high while S2 is open
+XCW21 rev_b VSS cparasitic c=2f
+XGR1 rev_b hp_drv reverse VDRV VSS merrin_psw_nor2
 
 * OFF PHASE LOGIC
 XG1 poff armed offb VDRV VSS merrin_psw_nand2

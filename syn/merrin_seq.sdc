@@ -33,5 +33,8 @@ set_false_path -from [get_ports en]
 # release never falls near a ton_done edge.
 set_false_path -from [get_ports zc]
 
-# period_end (from clk) into the ph_off clear, ton_done into the ph_on clear and ph_off into the
-# period_end clear are timed as recovery and removal against the two clocks above.
+# off_done is high from the end of every off phase until the next on phase precharges the power stage's
+# latch, a few ns after ph_on rises, so its release never falls near a clk or ton_done edge.
+set_false_path -from [get_ports off_done]
+
+# ton_done into the ph_on clear is timed as recovery and removal against clk.
