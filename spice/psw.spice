@@ -19,6 +19,17 @@ XMPA mid a vdd vdd sg13_hv_pmos w={wp} l={alen}
 XMPB out b mid vdd sg13_hv_pmos w={wp} l=0.45u
 .ends
 
+* SHIFTER FROM VDRV LOGIC
+* Both nodes are pulled down by NMOS devices with VDRV-level gates, so the state is defined whether the
+* high rail is above or below VDRV.
+
+.subckt merrin_psw_lvlv in inb out outb vhi vss
+XMNL outb in vss vss sg13_hv_nmos w=2u l=0.45u
+XMNR out inb vss vss sg13_hv_nmos w=2u l=0.45u
+XMPL outb out vhi vhi sg13_hv_pmos w=0.5u l=1u
+XMPR out outb vhi vhi sg13_hv_pmos w=0.5u l=1u
+.ends
+
 * LEVEL-UP SHIFTER
 * The reset input pulls the right node low, so the output is low whenever
 * VDDD is missing and both inputs of the pair sit at VSS.
@@ -140,19 +151,32 @@ XCW10 g4n VSS cparasitic c=5f
 * S4 LATCH ON VOUT
 * The pull-up of q4 is opened while the off phase is armed, so the sense
 * mirror only has to discharge the node.
-XMQA q4_top off VOUT VOUT sg13_hv_pmos w=2u l=0.45u
+* Every PMOS with its source on VOUT takes a VOUT-level gate. With a VDRV-level gate it would sit half on
+* while V_out is up to a threshold above VDRV, and the latch would have no defined state there.
+XLOV off offb off_v off_vb VOUT VSS merrin_psw_lvlv
+XLHV hp_drv hp_drv_b hp_v hp_vb VOUT VSS merrin_psw_lvlv
+XMQA q4_top off_v VOUT VOUT sg13_hv_pmos w=2u l=0.45u
 XMQP q4 q4b q4_top VOUT sg13_hv_pmos w=1u l=0.45u
 XMQPB q4b q4 VOUT VOUT sg13_hv_pmos w=1u l=0.45u
 XMQS1 q4 off set_mid VSS sg13_hv_nmos w=4u l=0.45u    $ set stack sets the LX2 edge delay
 XMQS2 set_mid lx2_sense VSS VSS sg13_hv_nmos w=4u l=0.45u
 XMQR q4b offb VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMQD q4 VDRV VOUT VOUT sg13_hv_pmos w=0.4u l=4u         $ holds S4 open while VDRV is down
+XMQD q4 drv_up_v VOUT VOUT sg13_hv_pmos w=0.4u l=4u      $ holds S4 open while VDRV is down
 XCW11 q4 VSS cparasitic c=3f
+XCW22 off_v VSS cparasitic c=2f
+XCW23 hp_v VSS cparasitic c=2f
+
+* VDRV PRESENT, ON VOUT
+* The NMOS of XDV1 outruns its long PMOS from VDRV 1 V up, so drv_up_v sits at VOUT whenever VDRV is
+* up and XMQD is fully off. XDV1 draws about 10 nA from VOUT only while V_out is a threshold above VDRV.
+XDV1 VDRV drv_low_v VOUT VSS merrin_psw_inv wn=1u wp=0.4u plen=8u
+XDV2 drv_low_v drv_up_v VOUT VSS merrin_psw_inv wn=0.5u wp=0.5u
+XCW24 drv_up_v VSS cparasitic c=2f
 
 * S4 DRIVERS ON VOUT
 XV1 q4 s4on VOUT VSS merrin_psw_inv wn=2u wp=4u
 XV2 s4on g4p VOUT VSS merrin_psw_inv wn=6u wp=12u     $ 0.45 pF of S4
-XV3 s4on hp_drv s4h_b VOUT VSS merrin_psw_nand2
+XV3 s4on hp_v s4h_b VOUT VSS merrin_psw_nand2
 XV4 s4h_b s4h VOUT VSS merrin_psw_inv wn=2u wp=4u
 XV5 s4h g4ph VOUT VSS merrin_psw_inv wn=8u wp=16u     $ 0.6 pF of S4H
 XCW12 g4p VSS cparasitic c=10f
@@ -202,6 +226,9 @@ XG23 s5n s5p VDRV VSS merrin_psw_inv wn=1u wp=2u
 XMX1 vmax VOUT VDRV vmax sg13_hv_pmos w=2u l=0.45u
 XMX2 vmax VDRV VOUT vmax sg13_hv_pmos w=2u l=0.45u
 XCX vmax VSS cap_cmim w=20u l=20u                   $ 0.8 pF, S5P's gate charge moves it by 2%
+* While VOUT and VDRV are within a threshold both selector devices are off. A 2.5 nA sink then holds vmax
+* on the higher rail's channel or junction, so the node has a defined DC path.
+XMXS vmax IB VSS VSS sg13_hv_nmos w=0.4u l=8u
 XMGL g5l s5n VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMGR g5r s5p VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMGPL g5l g5r vmax vmax sg13_hv_pmos w=0.4u l=1u
