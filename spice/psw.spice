@@ -108,27 +108,28 @@ XCW18 OFF_DONE VSS cparasitic c=3f
 
 * REVERSE-CURRENT BACKUP
 * Ends the off phase when ZC never comes. XMRS compares LX1 with its reference diode XMRR, and its
-* pull-up is 1.25 times the diode current, so rise leaves VSS as LX1 crosses about -10 mV with S2 on.
+* pull-up is 1.5 times the diode current, so rise leaves VSS as LX1 crosses about -10 mV with S2 on.
 * The threshold sits below zero because the first stage needs about 20 ns to swing at the 0.9 mV/ns
 * of LX1 near zero current, so the off phase ends near zero current. Bias flows only while S2 is on,
 * and the output is masked with HP high, where S2 is about 8 Ohm and -10 mV is half the peak current.
-XMBR rref IB VSS VSS sg13_hv_nmos w=40u l=2u          $ 20 times IB, 1 uA
+XMBR rref IB VSS VSS sg13_hv_nmos w=20u l=2u          $ 10 times IB, 0.5 uA
 XMBE vpr S2G rref VSS sg13_hv_nmos w=2u l=0.45u
-XMPR vpr vpr VDRV VDRV sg13_hv_pmos w=4u l=0.45u
+XMPR vpr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
 XMPQ vpr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u     $ parks the mirror off
-XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=4u l=0.45u
-XMRR vbr vbr VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMRS rise vbr LX1 VSS sg13_hv_nmos w=2u l=0.45u
-XMPU rise vpr VDRV VDRV sg13_hv_pmos w=5u l=0.45u
+XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
+XMRR vbr vbr VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMRS rise vbr LX1 VSS sg13_hv_nmos w=1u l=0.45u
+XMPU rise vpr VDRV VDRV sg13_hv_pmos w=3u l=0.45u
 XMRD rise s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ holds rise low while S2 is open
 XMVD vbr s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCW19 rise VSS cparasitic c=2f
 XCW20 vbr VSS cparasitic c=2f
 
-* Current-limited stage into logic. It draws current only once rise has tripped.
-XMRI rev_b rise rev_tail VSS sg13_hv_nmos w=2u l=0.45u
-XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=10u l=0.45u   $ 5 uA against the 2.5 uA load
-XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=10u l=0.45u
+* Current-limited stage into logic. It draws current only once rise has tripped, and it filters the
+* spike that rise takes while vbr settles as S2 closes.
+XMRI rev_b rise rev_tail VSS sg13_hv_nmos w=1u l=0.45u
+XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=6u l=0.45u    $ 3 uA against the 1.5 uA load
+XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=6u l=0.45u
 XMRH rev_b S2G VDRV VDRV sg13_hv_pmos w=1u l=0.45u     $ parks rev_b high while S2 is open
 XCW21 rev_b VSS cparasitic c=2f
 XGR1 rev_b hp_drv reverse VDRV VSS merrin_psw_nor2
@@ -167,9 +168,13 @@ XCW22 off_v VSS cparasitic c=2f
 XCW23 hp_v VSS cparasitic c=2f
 
 * VDRV PRESENT, ON VOUT
-* The NMOS of XDV1 outruns its long PMOS from VDRV 1 V up, so drv_up_v sits at VOUT whenever VDRV is
-* up and XMQD is fully off. XDV1 draws about 10 nA from VOUT only while V_out is a threshold above VDRV.
-XDV1 VDRV drv_low_v VOUT VSS merrin_psw_inv wn=1u wp=0.4u plen=8u
+* XMDV outruns the long PMOS stack from VDRV 1 V up, so drv_up_v sits at VOUT whenever VDRV is up and
+* XMQD is fully off. The stack draws up to 15 nA from VOUT (ff, 105 C, V_out 3.0 V, VDRV 2.2 V), and
+* only while V_out is a threshold above VDRV.
+XMDV drv_low_v VDRV VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMDP1 drv_low_v VDRV drv_p1 VOUT sg13_hv_pmos w=0.4u l=10u
+XMDP2 drv_p1 VDRV drv_p2 VOUT sg13_hv_pmos w=0.4u l=10u
+XMDP3 drv_p2 VDRV VOUT VOUT sg13_hv_pmos w=0.4u l=10u
 XDV2 drv_low_v drv_up_v VOUT VSS merrin_psw_inv wn=0.5u wp=0.5u
 XCW24 drv_up_v VSS cparasitic c=2f
 
@@ -199,6 +204,15 @@ XG19 h g1p VDRV VSS merrin_psw_inv wn=10u wp=20u     $ 0.8 pF of S1P
 XMY1 vmax1 LX1 VIN vmax1 sg13_hv_pmos w=2u l=0.45u
 XMY2 vmax1 VIN LX1 vmax1 sg13_hv_pmos w=2u l=0.45u
 XCY vmax1 VSS cap_cmim w=20u l=20u                 $ 0.8 pF
+
+* S1 LOW-POWER PMOS
+* g1pl swings between VSS and VIN through a transmission gate from VIN, so the gate charge comes from the
+* input at V_in and the device is fully off at every V_in. Its well is on vmax1 with S1P's.
+XG26 s13_bb s13_l VDRV VSS merrin_psw_inv wn=3u wp=6u
+XMLN g1pl s13_l VSS VSS sg13_hv_nmos w=6u l=0.45u
+XMLU VIN s13_bb g1pl VSS sg13_hv_nmos w=6u l=0.45u     $ passes low V_in
+XMLP g1pl s13_l VIN VIN sg13_hv_pmos w=6u l=0.45u      $ passes high V_in
+XCW25 g1pl VSS cparasitic c=10f
 
 XCW14 g13 VSS cparasitic c=15f
 XCW15 g13h VSS cparasitic c=15f
@@ -242,6 +256,7 @@ XCW17 g5p VSS cparasitic c=3f
 XS1 VIN g13 LX1 VSS sg13_hv_nmos w=150u l=0.45u ng=30   $ 11 Ohm at lo, tt
 XS1H VIN g13h LX1 VSS sg13_hv_nmos w=180u l=0.45u ng=36
 XS1P LX1 g1p VIN vmax1 sg13_hv_pmos w=400u l=0.45u ng=80 $ carries S1 at VDRV 2.2 V and V_in 1.3 V
+XS1PL LX1 g1pl VIN vmax1 sg13_hv_pmos w=300u l=0.45u ng=60 $ carries S1 at VDRV 2.2 V and V_in 1.3 V with HP low
 XS2 LX1 S2G VSS VSS sg13_hv_nmos w=13u l=0.45u ng=2     $ 100 Ohm minimum for the zero-current signal
 XS2H LX1 S2GH VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32
 XS3 LX2 g13 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=28   $ 10 Ohm
