@@ -40,7 +40,7 @@ Xload_zls ibzls ibzls 0 0 sg13_hv_nmos w=1u l=4u
 Xload_zcmp ibzcmp ibzcmp 0 0 sg13_hv_nmos w=1u l=4u
 
 * The oscillator latch is set for the operating point, which the simulator would otherwise find balanced with the ramp still.
-.ic v(vout)={vout} v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
+.ic v(vout)={vout} v(vin)={vin} v(xosc.down)={vddd} v(xosc.up)=0 v(xosc.ramp)=0.3
 .control
 save v(vout) i(vl) v(lx1) v(ph_off) v(ph_on) v(clk) v(off_done) v(xpsw.rise) v(xpsw.rev_b) v(s2g)
 tran 1n 36u

@@ -10,7 +10,7 @@ Merrin converter at the 10 uW point, short run from a preset storage voltage
 .csparam stop={1.5u + count*cycle}
 .csparam rsource={rs}
 .control
-save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd)
+save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) v(vddd) i(vddd) v(lx1) v(lx2) i(vl) v(xdut.clk) v(xdut.ph_on) v(xdut.ph_off) v(xdut.zcd) v(xdut.s2g) v(xdut.off_done) v(xdut.xpsw.rise) v(xdut.xpsw.rev_b)
 tran 1n $&stop 0 20n
 set filetype=binary
 write psw_lo.raw

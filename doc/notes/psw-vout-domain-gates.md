@@ -8,10 +8,10 @@ At the hi point at ss_cold (VDRV 2.2 V) the converter found no operating point w
 |---|---|---|
 | XMQA, pull-up of the S4 latch | gate on `off` (VDRV level) | gate on `off_v`, from a shifter on VOUT (XLOV) |
 | XV3, NAND of the S4H driver | input `hp_drv` (VDRV level) | input `hp_v`, from a shifter on VOUT (XLHV) |
-| XMQD, S4 hold-off while VDRV is down | gate on VDRV | gate on `drv_up_v`, a VDRV-present detector on VOUT (XDV1, XDV2) |
+| XMQD, S4 hold-off while VDRV is down | gate on VDRV | gate on `drv_up_v`, a VDRV-present detector on VOUT (XMDV, XMDP1 to XMDP3, XDV2) |
 | `vmax`, S5P's well and gate-off rail | only the cross-coupled pair | pair plus a 2.5 nA sink (XMXS, mirrored from IB) |
 
-The shifters (merrin_psw_lvlv) pull both of their nodes down with NMOS devices whose gates are at VDRV level, so they hold their state whether VOUT is above or below VDRV. In XDV1 the NMOS, gated by VDRV, outruns a 0.4 um by 8 um PMOS, so `drv_up_v` sits at VOUT whenever VDRV is up. XDV1 draws about 10 nA from VOUT only while V_out is a threshold above VDRV.
+The shifters (merrin_psw_lvlv) pull both of their nodes down with NMOS devices whose gates are at VDRV level, so they hold their state whether VOUT is above or below VDRV. In the detector an NMOS gated by VDRV outruns a stack of three 0.4 um by 10 um PMOS gated by VDRV, so `drv_up_v` sits at VOUT whenever VDRV is up. The stack draws up to 15 nA from VOUT at ff, 105 C, V_out 3.0 V and VDRV 2.2 V, and only while V_out is a threshold above VDRV. A single 0.4 um by 8 um PMOS drew 56 nA there (scratch operating point of the detector alone), which cost 1.5 pJ a period at the 10 uW point.
 
 With VOUT and VDRV within a threshold of each other, the sink holds `vmax` on the higher rail's channel or junction, at most a junction drop below it. It draws about 8 nW, 0.08% of P_avail at the 10 uW point. We kept S5P, because S5N alone has little gate drive while LX1 and LX2 sit near V_in at VDRV 2.2 V.
 
