@@ -112,21 +112,28 @@ XCW18 OFF_DONE VSS cparasitic c=3f
 * The threshold sits below zero because the first stage needs about 20 ns to swing at the 0.9 mV/ns
 * of LX1 near zero current, so the off phase ends near zero current. Bias flows only while S2 is on,
 * and the output is masked with HP high, where S2 is about 8 Ohm and -10 mV is half the peak current.
-XMBR rref IB VSS VSS sg13_hv_nmos w=20u l=2u          $ 10 times IB, 0.5 uA
+* XMBR is short so that its drain step, as XMBE closes, moves IB by a few mV only. With a matched
+* 40 um by 2 um device the step lifted IB and the backup drew 15 to 40 uA instead of 3 uA through
+* the off phase. Its current sets only the speed and the bias, not the threshold.
+XMBR rref IB VSS VSS sg13_hv_nmos w=2u l=0.45u         $ about 0.5 uA at the three corners, 0.15 to 2 uA at the crossings
 XMBE vpr S2G rref VSS sg13_hv_nmos w=2u l=0.45u
 XMPR vpr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
 XMPQ vpr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u     $ parks the mirror off
 XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
-XMRR vbr vbr VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMRR vbr vbr vbr_src VSS sg13_hv_nmos w=1u l=0.45u
+XMRE vbr_src S2G VSS VSS sg13_hv_nmos w=10u l=0.45u    $ 0.5 mV at 0.5 uA
 XMRS rise vbr LX1 VSS sg13_hv_nmos w=1u l=0.45u
 XMPU rise vpr VDRV VDRV sg13_hv_pmos w=3u l=0.45u
 XMRD rise s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ holds rise low while S2 is open
-XMVD vbr s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCW26 vbr_src VSS cparasitic c=1f
+
+* vbr is parked at VDRV while S2 is open and falls to the diode's level as S2 closes. XMRS then holds rise
+* low all the way in. Parked at VSS, vbr trailed the pull-up and rise spiked to 1.6 V as S2 closed.
+XMVP vbr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u
 XCW19 rise VSS cparasitic c=2f
 XCW20 vbr VSS cparasitic c=2f
 
-* Current-limited stage into logic. It draws current only once rise has tripped, and it filters the
-* spike that rise takes while vbr settles as S2 closes.
+* Current-limited stage into logic. It draws current only once rise has tripped.
 XMRI rev_b rise rev_tail VSS sg13_hv_nmos w=1u l=0.45u
 XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=6u l=0.45u    $ 3 uA against the 1.5 uA load
 XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=6u l=0.45u
