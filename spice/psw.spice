@@ -122,21 +122,24 @@ XMPQ vpr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u     $ parks the mirror off
 XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
 XMRR vbr vbr vbr_src VSS sg13_hv_nmos w=1u l=0.45u
 XMRE vbr_src S2G VSS VSS sg13_hv_nmos w=10u l=0.45u    $ 0.5 mV at 0.5 uA
-XMRS rise vbr LX1 VSS sg13_hv_nmos w=1u l=0.45u
+XMRS rise vbr rise_src VSS sg13_hv_nmos w=1u l=0.45u
+XMRW rise_src S2G LX1 VSS sg13_hv_nmos w=4u l=0.45u     $ 0.5 mV at 0.75 uA
+XCW27 rise_src VSS cparasitic c=1f
 XMPU rise vpr VDRV VDRV sg13_hv_pmos w=3u l=0.45u
 XMRD rise s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ holds rise low while S2 is open
 XCW26 vbr_src VSS cparasitic c=1f
 
 * vbr is parked at VDRV while S2 is open and falls to the diode's level as S2 closes. XMRS then holds rise
-* low all the way in. Parked at VSS, vbr trailed the pull-up and rise spiked to 1.6 V as S2 closed.
+* low all the way in. Parked at VSS, vbr trailed the pull-up and rise spiked to 1.6 V as S2 closed. XMRW
+* cuts XMRS from LX1 while S2 is open, or the parked gate would tie LX1 to VSS through XMRD.
 XMVP vbr S2G VDRV VDRV sg13_hv_pmos w=0.5u l=0.45u
 XCW19 rise VSS cparasitic c=2f
 XCW20 vbr VSS cparasitic c=2f
 
 * Current-limited stage into logic. It draws current only once rise has tripped.
 XMRI rev_b rise rev_tail VSS sg13_hv_nmos w=1u l=0.45u
-XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=6u l=0.45u    $ 3 uA against the 1.5 uA load
-XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=6u l=0.45u
+XMRT rev_tail vbr VSS VSS sg13_hv_nmos w=6u l=0.45u    $ 3 uA against the 0.25 uA load
+XMRL rev_b vpr VDRV VDRV sg13_hv_pmos w=1u l=0.45u     $ light, so XMRI takes over with rise near 0.5 V
 XMRH rev_b S2G VDRV VDRV sg13_hv_pmos w=1u l=0.45u     $ parks rev_b high while S2 is open
 XCW21 rev_b VSS cparasitic c=2f
 XGR1 rev_b hp_drv reverse VDRV VSS merrin_psw_nor2
