@@ -108,10 +108,10 @@ XCW18 OFF_DONE VSS cparasitic c=3f
 
 * REVERSE-CURRENT BACKUP
 * Ends the off phase when ZC never comes. XMRS compares LX1 with its reference diode XMRR, and its
-* pull-up is 1.5 times the diode current, so rise leaves VSS as LX1 crosses about -10 mV with S2 on.
-* The threshold sits below zero because the first stage needs about 20 ns to swing at the 0.9 mV/ns
-* of LX1 near zero current, so the off phase ends near zero current. Bias flows only while S2 is on,
-* and the output is masked with HP high, where S2 is about 8 Ohm and -10 mV is half the peak current.
+* pull-up is twice the diode current, so rise leaves VSS as LX1 crosses about -20 mV with S2 on.
+* The threshold sits below zero because near zero current LX1 moves at only 0.9 mV/ns (V_out 2.0 V)
+* and the weak-inversion first stage needs 15 to 25 ns to swing. Bias flows only while S2 is on. The
+* output is masked with HP high, where S2 is about 8 Ohm and -20 mV is most of the peak current.
 * XMBR is short so that its drain step, as XMBE closes, moves IB by a few mV only. With a matched
 * 40 um by 2 um device the step lifted IB and the backup drew 15 to 40 uA instead of 3 uA through
 * the off phase. Its current sets only the speed and the bias, not the threshold.
@@ -123,9 +123,9 @@ XMPF vbr vpr VDRV VDRV sg13_hv_pmos w=2u l=0.45u
 XMRR vbr vbr vbr_src VSS sg13_hv_nmos w=1u l=0.45u
 XMRE vbr_src S2G VSS VSS sg13_hv_nmos w=10u l=0.45u    $ 0.5 mV at 0.5 uA
 XMRS rise vbr rise_src VSS sg13_hv_nmos w=1u l=0.45u
-XMRW rise_src S2G LX1 VSS sg13_hv_nmos w=4u l=0.45u     $ 0.5 mV at 0.75 uA
+XMRW rise_src S2G LX1 VSS sg13_hv_nmos w=4u l=0.45u     $ 1 mV at 1 uA
 XCW27 rise_src VSS cparasitic c=1f
-XMPU rise vpr VDRV VDRV sg13_hv_pmos w=3u l=0.45u
+XMPU rise vpr VDRV VDRV sg13_hv_pmos w=4u l=0.45u
 XMRD rise s2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u     $ holds rise low while S2 is open
 XCW26 vbr_src VSS cparasitic c=1f
 
