@@ -1,40 +1,45 @@
 # Power stage: reverse-current backup
 
-This records an attempt that was run on a branch of its own and is not in this netlist (spice/psw.spice and rtl/merrin_seq.sv are as the README describes). The commits named below are on that branch.
-
-The off phase ends on ZC. If ZC never comes, a backup in the power stage ends it once the inductor current has reversed through S2 and LX1 has risen above VSS. The backup does not use the level shifter or the comparator.
+The off phase ends on ZC. If ZC never comes, a backup in the power stage ends it once the current through S2 nears zero and LX1 rises towards VSS. The backup does not use the level shifter or the comparator, and it acts with HP low only.
 
 ## Design
 
-XMR1 is a copy of the LX1 dead-time sense device (4 um by 0.45 um, gate on IB, source on LX1). A 200 nA pull-up mirrored from `pbias` runs against it only while S2 is on, and node `rise` is held low otherwise. With 50 nA on IB a DC sweep of XMR1 gives 386 nA at LX1 = 0 and 194 nA at +20 mV, so `rise` trips at about +20 mV statically. Once `rise` crosses the skewed inverter XGR1, `reverse` rises (unless HP is high) and discharges `armed` through the same PH_OFF-gated stack as ZC. `done` then opens S2 and S4 exactly as a ZC trip does, and an HV inverter on VDDD passes it to the sequencer as OFF_DONE. `armed` holds the result until the next PH_ON, so opening S2, which resets `rise`, cannot close S2 again.
+XMRS, a common-gate NMOS whose source is switched onto LX1 while S2 is on, is compared with its reference diode XMRR (both 1 um by 0.45 um, 0.5 uA). Its pull-up XMPU carries twice the diode current, so node `rise` leaves VSS as LX1 crosses about -20 mV, which is 0.2 mA of forward current with S2's low-power half at about 100 Ohm. We put the threshold below zero on purpose. Near zero current LX1 moves at only 0.9 mV/ns at V_out 2.0 V, and a common-gate stage in weak inversion changes its current by a few percent a nanosecond at that rate, so `rise` needs 15 to 25 ns to swing.
 
-OFF_DONE is high from the end of every off phase, whether ZC or the backup ended it, until the next on phase precharges `armed`. The sequencer takes it as a second clear of the off phase next to ZC.
+`rise` drives a current-limited stage, XMRI into a 3 uA tail against a 0.25 uA load, so its output `rev_b` has a bounded edge in both directions. The light load lets XMRI take over once `rise` is near 0.5 V, about 25 ns earlier than with a 1.5 uA load. A NOR with `hp_drv` gives `reverse`, which discharges `armed` through the same PH_OFF-gated stack as ZC. `done` then opens S2 and S4 exactly as a trip does, and `armed` holds the result until the next PH_ON. An HV inverter on VDDD passes NOT `armed` to the sequencer as OFF_DONE.
 
-## Reverse current
+The backup is biased only while S2's gate is high. Its mirror then draws about 0.5 uA from IB through a short 2 um by 0.45 um device, and the branches take about 2 uA from VDRV. While S2 is open `vbr` is parked at VDRV and XMRS is cut from LX1, so when S2 closes XMRS holds `rise` low from the start.
 
-The no_trip testbench (`make dr3`, tt, no mismatch) runs the 10 uW point at V_out 2.0 V with ZC and its logic copy held low, for four periods. Three netlists were run.
+With HP high S2 is about 8 Ohm, so -20 mV is most of the peak current and the backup would end every off phase early. Its output is masked while HP is high.
 
-- Commit d402e01 (XGR1 of 2 um by 0.45 um, no HP masking) ran all four periods. Its figures are in the table.
-- Commit a5c8de0 (HP masking added) gave the same figures in its first three periods and then stopped with "timestep too small" at 35.39 us, at the fourth trip of the backup.
-- Commit c54c078 (XGR1 with 2 um channels) ran all four periods, with the slower trip shown in the last column.
+## Missed trip
 
-| figure | d402e01 | c54c078 |
-|---|---|---|
-| peak current | 0.956 to 0.963 mA | 0.956 to 0.971 mA |
-| reverse current as the off phase ends | 0.454 to 0.458 mA, 47% of peak | 0.875 to 0.885 mA, 90 to 91% of peak |
-| time from the zero crossing to PH_OFF falling | 51 to 52 ns | 101 to 102 ns |
-| energy drawn back from the storage capacitor per missed trip | 23.3 to 23.7 pJ | 88.5 to 90.8 pJ |
-| inductor energy left at the end, returned through the body diodes and S5 | 22.7 to 23.1 pJ | 84.2 to 86.2 pJ |
-| net energy into the storage capacitor over the run | 0.26 nJ | -0.04 nJ |
+`make dr3` runs the no_trip bench (the 10 uW point at tt, V_in preset 0.5 V, V_out 2.0 V, ZC and its logic copy held low, four periods, schematics, no mismatch). Every off phase ended on the backup. Figures of the last missed trip:
 
-Without the backup the first cut lost about 490 nJ per missed trip, and the sequencer waited in its off phase with S2 and S4 on. The sequencer now leaves the off phase every period. The storage capacitor still gained 0.26 nJ over the d402e01 run and lost 0.04 nJ over the final one.
+| netlist | current as PH_OFF falls | zero crossing to PH_OFF fall | energy drawn back from VOUT | coil energy left |
+|---|---|---|---|---|
+| first version, commit 42adb72 (V_in not preset, peak 1.67 mA) | -6.7% of peak | 11.7 ns | 1.39 pJ | 1.38 pJ |
+| 0.5 uA mirror, 1.5 uA load, commit e2ad3d5 | -24.9% | 25.4 ns | 5.89 pJ | 5.82 pJ |
+| 0.25 uA load, commit 08394b4 | -15.9% | 16.0 ns | 2.42 pJ | 2.40 pJ |
+| threshold -20 mV, commit 2af2076 | -4.8% | 4.8 ns | 0.23 pJ | 0.23 pJ |
 
-## Still failing
+On commit 2af2076 the four missed trips ended at -4.8 to -5.0% of a 0.95 mA peak, and the storage capacitor gained 0.36 nJ over the run. The coil energy left is returned through the body diodes and S5. The first cut lost about 490 nJ per missed trip, and the earlier backup below 88 pJ.
 
-The long-channel XGR1 keeps the run going, but the slow `rise` node still drives a logic gate, which is the pattern that the review of the first cut found behind its failed solves, and the trip now takes about 100 ns. A fix would give `rise` a defined fast edge, for example a current-limited latch released only while S2 is on. It was not run.
+The first version's figure was flattered by a fault: its 1 uA reference came through a 40 um by 2 um mirror device from IB. As XMBE closed, that device's drain stepped by about 2.5 V and lifted IB through its overlap capacitance, and IB, fed by 50 nA, took most of the off phase to recover. A scratch run of the 10 uW point with the backup on its own VDRV branch (tt, V_out 0.5 V) measured 15.3 pJ a period in the backup, 15 to 40 uA through the off phase, instead of about 4 pJ, and psw_lo gave 43.16% at V_out 0.5 V and 58.69% at 2.0 V. The mirror device is now short, so its current does not match IB's diode and follows the process (0.15 to 2 uA over the crossings, scratch operating points), which moves only the bias and the speed.
 
-The reverse current is 47 to 91% of peak against the 10% that the architecture asks for. With S2's low-power half at about 100 Ohm, 10% of the 1 mA peak is 10 mV on LX1, and LX1 rises at about 0.9 mV/ns once the current has reversed. Resolving that within 10 ns needs a transconductance of roughly 0.4 mS on a node of 20 fF, that is, several uA in the sense path for the whole off phase (0.4 to 1.5 points of efficiency at the 10 uW point per uA, from V_out 2.0 to 0.5 V). The 200 nA pull-up costs about 0.07 pJ a cycle. With HP high S2 is about 8 Ohm, so the same trip level would be reached only at several mA of reverse current, and in a hi-point run from V_out 0.5 V the backup tripped falsely in every other off phase, because the dead-time edge leaves a dip on IB while LX1 sits only 20 mV below VSS. The backup's output is therefore masked while HP is high, and a lost ZC at HP high is still not ended. A faster backup was not run.
+## Failures on the way
 
-## Masking with HP
+- Parked at VSS while S2 was open, `vbr` trailed the pull-up as S2 closed, and `rise` spiked to 1.6 V for about a nanosecond in every off phase (no_trip, commit 42adb72). With half the bias and `vbr` still parked at VSS, no_trip stopped with "timestep too small" at 2.347 us as the first off phase began (commit 1a4d054).
+- Parked at VDRV, `vbr` held XMRS on while S2 was open, which tied LX1 to VSS through XMRD in the on phase and in idle. psw_lo at V_out 0.5 V gave 41.25% with R_in at 20.81 kOhm (commit e2ad3d5). XMRW now cuts XMRS from LX1 while S2 is open.
 
-The first way of turning the backup off with HP high was a PMOS switch, gated by `hp_drv`, in series with the pull-up. The no_trip run (tt) then stopped with "timestep too small" at 2.347 us, as the first on phase ended, and again with 2 fF wire loads on both nodes of the pull-up. With the switch in series, the node between the two switches sat at VDRV and shared its charge with `rise` each time S2 closed. The pull-up is back to a single switch, and HP now masks the output instead (XGR2 is a NOR of `rise_b` and `hp_drv`).
+## Cost in normal operation
+
+psw_lo at tt (V_in 0.5 V, R_s 25.25 kOhm, code 36, HP low, six periods, figures over the last two cycles, level shifter and comparator extracted):
+
+| netlist | V_out | eff_pct | R_in | VDRV per cycle | current as the off phase ends |
+|---|---|---|---|---|---|
+| power stage and sequencer of commit 6f213fa (scratch copy of the run deck) | 0.5 V | 57.25% | 25.18 kOhm | 18.97 pJ | -13.2% of peak, on ZC |
+| commit 08394b4 | 0.5 V | 52.94% | 25.07 kOhm | 24.85 pJ | +5.1%, on the backup |
+| commit 2af2076 | 2.0 V | 62.75% | 25.15 kOhm | 23.03 pJ | -4.3%, on the backup |
+
+With the extracted comparator ZC comes late at tt, so the backup ends the off phase before it at both V_out and delivers 1.4 pJ more a period at V_out 0.5 V. Its own bias took 3.6 pJ in the off phase and 0.5 pJ after it (scratch run with the backup on its own VDRV branch, commit 08394b4's netlist, V_out 0.5 V), about 3.7% of the available energy a period. It costs most at low V_out, where the off phase is long.

@@ -1,0 +1,30 @@
+# Power stage: third low-power PMOS of S1
+
+XS1PL (300 um, well on `vmax1` with S1P) is the low-power half's PMOS, so that with HP low, V_in 1.3 V and VDRV 2.2 V S1 is no longer an NMOS source follower (design review, DR-11). Two earlier versions are recorded in the notes on the S1 rail and on the low-power PMOS of S1. Each lost the operating point at ff, 105 C, VDRV 2.2 V and V_out 3.0 V or loaded the input at the 10 uW point.
+
+## Design
+
+The gate `g1pl` swings between VSS and VIN. XMLN pulls it to VSS for the on phase. A transmission gate from VIN turns the device off: XMLU, an NMOS with a VDRV-level gate, passes low V_in, and XMLP, a PMOS with its source on VIN and a VDRV-level gate, passes high V_in. Both are driven by XG26 from `s13_bb`. So the gate charge comes from the input at V_in, about 0.2 pC a cycle at V_in 0.5 V, and the off level is exactly V_in at every V_in. The second attempt's driver had a PMOS pull-up with only V_in of gate drive, which left XS1PL partly on through the off phase at V_in 0.5 V.
+
+With the gate at V_in the device blocks LX1 while LX1 is below V_in + |V_tp|. Above that, as LX1 rings after the off phase or is lifted by S4's leakage at ff and 105 C, XS1PL returns the charge to the input. That path also gives LX1 a DC level while every switch is open.
+
+## Runs
+
+psw_s1 (stiff V_in 1.3 V, HP low, V_out 2.5 V, merrin_bgr bias, PH_ON held for 440 ns, charge drawn from VIN in the second period, no mismatch), `make psw-s1`:
+
+| corner | VDRV 3.3 V | VDRV 2.2 V | change | LX1 at the end of the on phase, 3.3 and 2.2 V |
+|---|---|---|---|---|
+| tt | 558.93 pC | 543.40 pC | -2.78% | 1.270 and 1.202 V |
+| ss_cold | 551.43 pC | 538.14 pC | -2.41% | 1.274 and 1.172 V |
+| ff_hot | 558.32 pC | 551.50 pC | -1.22% | 1.267 and 1.216 V |
+
+Without the PMOS the change was -11.1%, -14.8% and -8.1%, and the second attempt gave -3.2%, -3.8% and -1.1%. With the on-time held fixed, R_in now rises by 1.2 to 2.9% from 3.3 to 2.2 V.
+
+`make psw-fast-low-supply` (psw_lo at ff, 105 C, VDDA = VDRV = 2.2 V, V_in 0.5 V, V_out 3.0 V, three periods, level shifter and comparator extracted) found its operating point by dynamic gmin stepping and ran to its end.
+
+| netlist | eff_pct | conv_pct | R_in | VDRV per cycle |
+|---|---|---|---|---|
+| with XS1PL | 51.93% | 52.54% | 31.32 kOhm | 10.02 pJ |
+| the same without XS1PL (commit bb2e0e3) | 51.91% | 52.50% | 31.24 kOhm | 9.85 pJ |
+
+The two agree within 0.03 points, so at this point XS1PL costs nothing. Both are about 10 points below the 61.65% of the note on the S5 rail runs, which was run on an earlier netlist of every block. Energy by phase in both runs: the storage capacitor loses 5.3 to 5.6 pJ a period in idle and 3.3 to 3.6 pJ in the 100 ns after the off phase, which XS1PL does not change.
