@@ -178,13 +178,12 @@ XCW22 off_v VSS cparasitic c=2f
 XCW23 hp_v VSS cparasitic c=2f
 
 * VDRV PRESENT, ON VOUT
-* XMDV outruns the long PMOS stack from VDRV 1 V up, so drv_up_v sits at VOUT whenever VDRV is up and
-* XMQD is fully off. The stack draws up to 15 nA from VOUT (ff, 105 C, V_out 3.0 V, VDRV 2.2 V), and
-* only while V_out is a threshold above VDRV.
+* XMDV outruns the long PMOS from VDRV 1 V up, so drv_up_v sits at VOUT whenever VDRV is up and XMQD is
+* fully off. XMDQ draws up to 56 nA from VOUT (ff, 105 C, V_out 3.0 V, VDRV 2.2 V), and only while V_out
+* is a threshold above VDRV. A stack of three 0.4 um by 10 um devices drew 15 nA, and a 20 um long one
+* 22 nA, but with either the operating point at that corner was lost.
 XMDV drv_low_v VDRV VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMDP1 drv_low_v VDRV drv_p1 VOUT sg13_hv_pmos w=0.4u l=10u
-XMDP2 drv_p1 VDRV drv_p2 VOUT sg13_hv_pmos w=0.4u l=10u
-XMDP3 drv_p2 VDRV VOUT VOUT sg13_hv_pmos w=0.4u l=10u
+XMDQ drv_low_v VDRV VOUT VOUT sg13_hv_pmos w=0.4u l=8u
 XDV2 drv_low_v drv_up_v VOUT VSS merrin_psw_inv wn=0.5u wp=0.5u
 XCW24 drv_up_v VSS cparasitic c=2f
 

@@ -2,7 +2,7 @@
 
 S1P (XS1P, 400 um) has its well on `vmax1`, the higher of VIN and LX1, picked by the cross-coupled pair XMY1 and XMY2 as for S5P's `vmax`. XCY (0.8 pF) holds the rail. In idle the rail follows LX1 upward through XMY2 and S1P's drain junction, so LX1 can ring or leak above VIN without draining into the input. S1P's gate still swings to VDRV.
 
-The low-power half of S1 has no PMOS in this netlist. Two versions of it were run and both failed, as described below.
+Two versions of a PMOS in the low-power half of S1 were run and both failed, as described below. The third version is in the netlist (note on the third low-power PMOS of S1).
 
 ## Operating point at ff, 105 C, VDRV 2.2 V, V_out 3.0 V
 
@@ -91,6 +91,5 @@ The resistors are not proposed as a fix. They only show that the result turns on
 
 ## Still open
 
-- S1's low-power half has no PMOS, so DR-11 stands.
 - The ff_hot operating point must be made robust before S1PL goes back in, most likely by giving the sense latches a defined state while every switch is open.
 - The R_in row with HP low was not run.

@@ -14,17 +14,26 @@ psw_s1 (stiff V_in 1.3 V, HP low, V_out 2.5 V, merrin_bgr bias, PH_ON held for 4
 
 | corner | VDRV 3.3 V | VDRV 2.2 V | change | LX1 at the end of the on phase, 3.3 and 2.2 V |
 |---|---|---|---|---|
-| tt | 558.93 pC | 543.40 pC | -2.78% | 1.270 and 1.202 V |
-| ss_cold | 551.43 pC | 538.14 pC | -2.41% | 1.274 and 1.172 V |
-| ff_hot | 558.32 pC | 551.50 pC | -1.22% | 1.267 and 1.216 V |
+| tt | 557.71 pC | 543.80 pC | -2.49% | 1.270 and 1.201 V |
+| ss_cold | 559.78 pC | 537.98 pC | -3.89% | 1.274 and 1.173 V |
+| ff_hot | 558.73 pC | 552.14 pC | -1.18% | 1.266 and 1.216 V |
 
-Without the PMOS the change was -11.1%, -14.8% and -8.1%, and the second attempt gave -3.2%, -3.8% and -1.1%. With the on-time held fixed, R_in now rises by 1.2 to 2.9% from 3.3 to 2.2 V.
+These are on commit 2ced1a1. The first runs of this version (before the final backup) gave -2.78%, -2.41% and -1.22%.
+
+Without the PMOS the change was -11.1%, -14.8% and -8.1%, and the second attempt gave -3.2%, -3.8% and -1.1%. With the on-time held fixed, R_in now rises by 1.2 to 4.0% from 3.3 to 2.2 V.
 
 `make psw-fast-low-supply` (psw_lo at ff, 105 C, VDDA = VDRV = 2.2 V, V_in 0.5 V, V_out 3.0 V, three periods, level shifter and comparator extracted) found its operating point by dynamic gmin stepping and ran to its end.
 
-| netlist | eff_pct | conv_pct | R_in | VDRV per cycle |
-|---|---|---|---|---|
-| with XS1PL | 51.93% | 52.54% | 31.32 kOhm | 10.02 pJ |
-| the same without XS1PL (commit bb2e0e3) | 51.91% | 52.50% | 31.24 kOhm | 9.85 pJ |
+| netlist | operating point | eff_pct | conv_pct | R_in | VDRV per cycle |
+|---|---|---|---|---|---|
+| commit bb2e0e3 with XS1PL added (first backup) | dynamic gmin | 51.93% | 52.54% | 31.32 kOhm | 10.02 pJ |
+| commit bb2e0e3, without XS1PL | dynamic gmin | 51.91% | 52.50% | 31.24 kOhm | 9.85 pJ |
+| commit 2af2076 (detector stack of three PMOS) | lost | | | | |
+| commit 2ced1a1 | source stepping | 49.33% | 49.95% | 31.62 kOhm | 9.06 pJ |
 
-The two agree within 0.03 points, so at this point XS1PL costs nothing. Both are about 10 points below the 61.65% of the note on the S5 rail runs, which was run on an earlier netlist of every block. Energy by phase in both runs: the storage capacitor loses 5.3 to 5.6 pJ a period in idle and 3.3 to 3.6 pJ in the 100 ns after the off phase, which XS1PL does not change.
+The first two agree within 0.03 points, so at this point XS1PL costs nothing. The operating point lost on commit 2af2076 came back with the VDRV detector's single PMOS, with XS1PL still in (note on VOUT-domain gates), so it was not XS1PL. On commit 2ced1a1 the off phases end with 19% of peak flowing back, because the backup trips later at V_out 3.0 V, where LX1 moves faster, and the storage capacitor gives back 5.0 pJ in the 100 ns after each off phase. Both are about 10 points below the 61.65% of the note on the S5 rail runs, which was run on an earlier netlist of every block. Energy by phase in both runs: the storage capacitor loses 5.3 to 5.6 pJ a period in idle and 3.3 to 3.6 pJ in the 100 ns after the off phase, which XS1PL does not change.
+
+## Still open
+
+- The R_in row with HP low, and the 10 uW point with and without XS1PL on the final netlist, were not run. psw_lo at tt gave R_in 25.07 kOhm at V_out 0.5 V and 25.15 kOhm at 2.0 V with XS1PL in (note on the reverse-current backup), so the input is not loaded as in the second attempt.
+- The operating point at ff, 105 C, VDRV 2.2 V and V_out 3.0 V is still found only after gmin stepping fails, and it was lost by a change in a detector elsewhere in the cell.

@@ -39,5 +39,5 @@ The sequencer in this netlist still ends the off phase at the next rising clock.
 
 ## Still open
 
-- A sequencer that lets the off phase run through the clock edge, as the note on off phases longer than the period describes, is not in this netlist.
+- The sequencer now lets the off phase run through the clock edge (note on off phases longer than the period).
 - The hi point from V_out 0.5 V cannot run past the oscillator's comparator edge, so no settled figure exists for it.

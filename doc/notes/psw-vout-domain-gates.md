@@ -8,16 +8,18 @@ At the hi point at ss_cold (VDRV 2.2 V) the converter found no operating point w
 |---|---|---|
 | XMQA, pull-up of the S4 latch | gate on `off` (VDRV level) | gate on `off_v`, from a shifter on VOUT (XLOV) |
 | XV3, NAND of the S4H driver | input `hp_drv` (VDRV level) | input `hp_v`, from a shifter on VOUT (XLHV) |
-| XMQD, S4 hold-off while VDRV is down | gate on VDRV | gate on `drv_up_v`, a VDRV-present detector on VOUT (XMDV, XMDP1 to XMDP3, XDV2) |
+| XMQD, S4 hold-off while VDRV is down | gate on VDRV | gate on `drv_up_v`, a VDRV-present detector on VOUT (XMDV, XMDQ, XDV2) |
 | `vmax`, S5P's well and gate-off rail | only the cross-coupled pair | pair plus a 2.5 nA sink (XMXS, mirrored from IB) |
 
-The shifters (merrin_psw_lvlv) pull both of their nodes down with NMOS devices whose gates are at VDRV level, so they hold their state whether VOUT is above or below VDRV. In the detector an NMOS gated by VDRV outruns a stack of three 0.4 um by 10 um PMOS gated by VDRV, so `drv_up_v` sits at VOUT whenever VDRV is up. The stack draws up to 15 nA from VOUT at ff, 105 C, V_out 3.0 V and VDRV 2.2 V, and only while V_out is a threshold above VDRV. A single 0.4 um by 8 um PMOS drew 56 nA there (scratch operating point of the detector alone), which cost 1.5 pJ a period at the 10 uW point.
+The shifters (merrin_psw_lvlv) pull both of their nodes down with NMOS devices whose gates are at VDRV level, so they hold their state whether VOUT is above or below VDRV. In the detector an NMOS gated by VDRV outruns a 0.4 um by 8 um PMOS gated by VDRV, so `drv_up_v` sits at VOUT whenever VDRV is up. The PMOS draws up to 56 nA from VOUT at ff, 105 C, V_out 3.0 V and VDRV 2.2 V (scratch operating point of the detector alone), about 1.5 pJ a period at the 10 uW point, and only while V_out is a threshold above VDRV.
+
+A stack of three 0.4 um by 10 um PMOS drew 15 nA there and a single 0.4 um by 20 um one 22 nA, but with either of them the operating point of psw_lo at that corner (ff, 105 C, VDRV 2.2 V, V_out 3.0 V) failed in gmin and source stepping, while the 8 um device found it by dynamic gmin stepping (scratch copies of the run deck, a 2 ns transient from the presets). That operating point turns on small changes, as the note on the S1 rail found too, and we did not find its cause.
 
 With VOUT and VDRV within a threshold of each other, the sink holds `vmax` on the higher rail's channel or junction, at most a junction drop below it. It draws about 8 nW, 0.08% of P_avail at the 10 uW point. We kept S5P, because S5N alone has little gate drive while LX1 and LX2 sit near V_in at VDRV 2.2 V.
 
 ## Runs
 
-`make psw-hi-ss` runs psw_lo at ss_cold (VDRV 2.2 V, -40 C) at the hi point (V_in 1.3 V, R_s 2273 Ohm, code 400, HP high), four nominal periods, figures over the last two cycles, level shifter and comparator extracted, commit 641bfe1. The operating point was found by dynamic gmin stepping at every V_out, and the presets held.
+`make psw-hi-ss` runs psw_lo at ss_cold (VDRV 2.2 V, -40 C) at the hi point (V_in 1.3 V, R_s 2273 Ohm, code 400, HP high), four nominal periods, figures over the last two cycles, level shifter and comparator extracted, commit 641bfe1. The operating point was found by dynamic gmin stepping at every V_out, and the presets held. These runs had the single-PMOS detector, and the backup on LX1 is masked with HP high.
 
 | V_out preset | eff_pct | conv_pct | R_in | VDRV per cycle | current as the off phase ends |
 |---|---|---|---|---|---|
