@@ -43,3 +43,9 @@ psw_lo at tt (V_in 0.5 V, R_s 25.25 kOhm, code 36, HP low, six periods, figures 
 | commit 2af2076 | 2.0 V | 62.75% | 25.15 kOhm | 23.03 pJ | -4.3%, on the backup |
 
 With the extracted comparator ZC comes late at tt, so the backup ends the off phase before it at both V_out and delivers 1.4 pJ more a period at V_out 0.5 V. Its own bias took 3.6 pJ in the off phase and 0.5 pJ after it (scratch run with the backup on its own VDRV branch, commit 08394b4's netlist, V_out 0.5 V), about 3.7% of the available energy a period. It costs most at low V_out, where the off phase is long.
+
+## Still open
+
+- The backup trips later as V_out rises, because LX1 moves faster near zero current. At ff, 105 C, VDRV 2.2 V and V_out 3.0 V the off phases ended with 19% of peak flowing back (psw_lo, commit 2ced1a1), whether on ZC or on the backup. no_trip was run at tt and V_out 2.0 V only.
+- A lost ZC with HP high is not ended, because the output is masked there, so the off phase would run on with S2 and S4 closed.
+- The bias costs about 3.7% of the available energy a period at the 10 uW point with V_out 0.5 V. A first stage biased only near the end of the off phase would cut it, and was not run.

@@ -32,3 +32,10 @@ The reset test (`iverilog -g2012 -o /tmp/x rtl/merrin_seq.sv benches/seq_reset.s
 | third | 949 ns | 1 | 2.674 mA | +4.8% |
 
 No off phase was cut by the clock, and the converter ran at half rate as intended. The first off phase is the early trip of the first off phase after EN that design review DR-22 describes, so the second on phase starts with about 2.6 mA left in the coil and peaks at 3.5 mA. Over the last two cycles eff_pct is 60.76%, the conversion efficiency 68.52% and R_in 4.579 kOhm (twice the source's 2273 Ohm at half rate), with 31.1 pJ of VDRV a cycle. The reservoir is still rising in a run this short, so these are no settled figures.
+
+The same run on the final power stage (commit 2af2076, `--out build/signoff/hilow`) stopped with "timestep too small" at 2.205 us, as the second on phase was due. A scratch copy of its deck that saved every node and stopped at 2.21 us ran through that point, and its last steps moved the oscillator's low comparator output `cmpl` from 0.12 to 0.54 V with the power stage idle. This is the oscillator edge of the pending row dr15_osc_edges, so the hi point from V_out 0.5 V has no figures on the final netlist.
+
+## Still open
+
+- The self-checking sequencer bench with missing and stuck events around the converter model is not built.
+- `make seq-flow` on this RTL (commit 2af2076): 0 routing, DRC and antenna violations, setup slack 200.91 ns (slow) and 201.12 ns (fast), hold slack 0.420 ns (slow) and 0.171 ns (fast).
