@@ -35,7 +35,8 @@ No off phase was cut by the clock, and the converter ran at half rate as intende
 
 The same run on the final power stage (commit 2af2076, `--out build/signoff/hilow`) stopped with "timestep too small" at 2.205 us, as the second on phase was due. A scratch copy of its deck that saved every node and stopped at 2.21 us ran through that point, and its last steps moved the oscillator's low comparator output `cmpl` from 0.12 to 0.54 V with the power stage idle. This is the oscillator edge of the pending row dr15_osc_edges, so the hi point from V_out 0.5 V has no figures on the final netlist.
 
+`make seq-flow` on this RTL (unchanged since commit 42adb72, run on the tree of commit 08394b4): 0 routing, DRC and antenna violations, setup slack 200.91 ns (slow) and 201.12 ns (fast), hold slack 0.420 ns (slow) and 0.171 ns (fast).
+
 ## Still open
 
 - The self-checking sequencer bench with missing and stuck events around the converter model is not built.
-- `make seq-flow` on this RTL (commit 2af2076): 0 routing, DRC and antenna violations, setup slack 200.91 ns (slow) and 201.12 ns (fast), hold slack 0.420 ns (slow) and 0.171 ns (fast).
