@@ -46,6 +46,6 @@ With the extracted comparator ZC comes late at tt, so the backup ends the off ph
 
 ## Still open
 
-- The backup trips later as V_out rises, because LX1 moves faster near zero current. At ff, 105 C, VDRV 2.2 V and V_out 3.0 V the off phases ended with 19% of peak flowing back (psw_lo, commit 2ced1a1), whether on ZC or on the backup. no_trip was run at tt and V_out 2.0 V only.
+- The backup trips later as V_out rises, because LX1 moves faster near zero current. At ff, 105 C, VDRV 2.2 V and V_out 3.0 V the off phases ended with 19% of peak flowing back (psw_lo, commit d6c052c), whether on ZC or on the backup. no_trip was run at tt and V_out 2.0 V only.
 - A lost ZC with HP high is not ended, because the output is masked there, so the off phase would run on with S2 and S4 closed.
 - The bias costs about 3.7% of the available energy a period at the 10 uW point with V_out 0.5 V. A first stage biased only near the end of the off phase would cut it, and was not run.

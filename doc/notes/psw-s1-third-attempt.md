@@ -18,7 +18,7 @@ psw_s1 (stiff V_in 1.3 V, HP low, V_out 2.5 V, merrin_bgr bias, PH_ON held for 4
 | ss_cold | 559.78 pC | 537.98 pC | -3.89% | 1.274 and 1.173 V |
 | ff_hot | 558.73 pC | 552.14 pC | -1.18% | 1.266 and 1.216 V |
 
-These are on commit 2ced1a1. The first runs of this version (before the final backup) gave -2.78%, -2.41% and -1.22%.
+These are on commit d6c052c. The first runs of this version (before the final backup) gave -2.78%, -2.41% and -1.22%.
 
 Without the PMOS the change was -11.1%, -14.8% and -8.1%, and the second attempt gave -3.2%, -3.8% and -1.1%. With the on-time held fixed, R_in now rises by 1.2 to 4.0% from 3.3 to 2.2 V.
 
@@ -29,9 +29,9 @@ Without the PMOS the change was -11.1%, -14.8% and -8.1%, and the second attempt
 | commit bb2e0e3 with XS1PL added (first backup) | dynamic gmin | 51.93% | 52.54% | 31.32 kOhm | 10.02 pJ |
 | commit bb2e0e3, without XS1PL | dynamic gmin | 51.91% | 52.50% | 31.24 kOhm | 9.85 pJ |
 | commit 2af2076 (detector stack of three PMOS) | lost | | | | |
-| commit 2ced1a1 | source stepping | 49.33% | 49.95% | 31.62 kOhm | 9.06 pJ |
+| commit d6c052c | source stepping | 49.33% | 49.95% | 31.62 kOhm | 9.06 pJ |
 
-The first two agree within 0.03 points, so at this point XS1PL costs nothing. The operating point lost on commit 2af2076 came back with the VDRV detector's single PMOS, with XS1PL still in (note on VOUT-domain gates), so it was not XS1PL. On commit 2ced1a1 the off phases end with 19% of peak flowing back, because the backup trips later at V_out 3.0 V, where LX1 moves faster, and the storage capacitor gives back 5.0 pJ in the 100 ns after each off phase. Both are about 10 points below the 61.65% of the note on the S5 rail runs, which was run on an earlier netlist of every block. Energy by phase in both runs: the storage capacitor loses 5.3 to 5.6 pJ a period in idle and 3.3 to 3.6 pJ in the 100 ns after the off phase, which XS1PL does not change.
+The first two agree within 0.03 points, so at this point XS1PL costs nothing. The operating point lost on commit 2af2076 came back with the VDRV detector's single PMOS, with XS1PL still in (note on VOUT-domain gates), so it was not XS1PL. On commit d6c052c the off phases end with 19% of peak flowing back, because the backup trips later at V_out 3.0 V, where LX1 moves faster, and the storage capacitor gives back 5.0 pJ in the 100 ns after each off phase. Both are about 10 points below the 61.65% of the note on the S5 rail runs, which was run on an earlier netlist of every block. Energy by phase in both runs: the storage capacitor loses 5.3 to 5.6 pJ a period in idle and 3.3 to 3.6 pJ in the 100 ns after the off phase, which XS1PL does not change.
 
 ## Still open
 

@@ -29,9 +29,9 @@ With VOUT and VDRV within a threshold of each other, the sink holds `vmax` on th
 
 On the earlier netlist the operating point failed at 2.3 and 2.5 V. The efficiency is over two cycles with the reservoir still moving, so it is no eff_hi figure. The off phases end on ZC with 0.53 to 0.79 mA flowing back (peaks 2.95 to 3.11 mA), which is the late trip of the extracted comparator, and the backup on LX1 is masked with HP high.
 
-The same run at V_out 2.5 V on commit 2ced1a1 (with XS1PL, the final backup and the single-PMOS detector, `--out build/signoff/hiss`) found its operating point by dynamic gmin stepping and gave 82.68% (conversion 82.90%), R_in 2.050 kOhm and 14.30 pJ of VDRV a cycle, with the off phases ending at -18 to -23% of peak. The gain over commit 641bfe1 comes with XS1PL, which adds to S1P in the on phase, and was not split further.
+The same run at V_out 2.5 V on commit d6c052c (with XS1PL, the final backup and the single-PMOS detector, `--out build/signoff/hiss`) found its operating point by dynamic gmin stepping and gave 82.68% (conversion 82.90%), R_in 2.050 kOhm and 14.30 pJ of VDRV a cycle, with the off phases ending at -18 to -23% of peak. The gain over commit 641bfe1 comes with XS1PL, which adds to S1P in the on phase, and was not split further.
 
 ## Not run
 
-- eff_hi and rin_drift at ss_cold with this netlist, and V_out 2.3 and 2.9 V on commit 2ced1a1.
+- eff_hi and rin_drift at ss_cold with this netlist, and V_out 2.3 and 2.9 V on commit d6c052c.
 - The other PMOS with a source on VOUT or `vmax` were checked by reading the netlist: XMQP and XMQPB take their gates from the latch itself, XMPV is a diode, the S4 and S5P drivers and the S5P shifter sit on their own rails. The selector pair XMX1 and XMX2 still takes the other rail as its gate, which is what makes it a selector.
