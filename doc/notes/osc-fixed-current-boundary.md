@@ -25,7 +25,7 @@ Every figure is from `signoff sim` on the schematic at commit be68f36 unless the
 |---|---|---|---|---|
 | osc_flatness, no shunt | 0% to +1.20% | 0% to +0.77% | -0.04% to +2.61% | osc_codes |
 | osc_flatness, shunt | -0.02% to +3.29% | 0% to +1.24% | -0.06% to +4.00% | osc_codes |
-| rin_code4_drift, shunt | -3.46% to +2.70% | -0.08% to +2.82% at -40 and 27 C; the 105 C points not run on this commit (-3.05% to -3.29% on commit abd60bc) | -3.44% to +2.51% | rin_code4, commit 02c2505 |
+| rin_code4_drift, shunt | -3.46% to +2.70% | -3.34% to +2.82% | -3.44% to +2.51% | rin_code4, commit 02c2505 |
 | f at codes 4, 128 and 511 | 10.01, 312.9 and 1255 kHz | 7.980, 252.3 and 1011 kHz | 12.73, 391.8 and 1575 kHz | osc_codes, shunt |
 | VDDA and VDDD at code 36, 3.3 V | 119.5 and 166.5 nA | | | blk_osc, ideal 50 nA bias, on an uncommitted netlist between 66a51e4 and 074bb87 with the final bias, tails and drivers' limits; not rerun on the final netlist |
 
