@@ -171,53 +171,53 @@ The third landing was reviewed by reading its netlists and layout script, by rer
    * - DR-16
      - zcd_block at tt, V_out 3.0 V, extracted: 63 ns from the replica's crossing to S2's gate against a 41 ns lead, residual -30%. Every stage ran at nanoamps into tens of femtofarads, so the delay also changed by sqrt(3) between the two V_out points.
      - fatal
-     - Followers idling while zcd_en is high and at full current from the on-time flag, a low-gain preamplifier of defined current, full bias in the preamplifier and decision stage from the flag or ph_off to the end of the off phase, buffered copies of S2's gate for the replica stacks, T_d sized to the extracted delay.
-     - zcd_block and the project rows of its loop delay and supply current, zcd_residual.
+     - A core with a preamplifier of rppd loads, bias armed from an on-time flag or ph_off, buffered copies of S2's gate and a 2 MOhm R_off was built and drawn, but its extracted cells tripped falsely and then not at all, so it is not in this netlist (see the results).
+     - zcd_block and zcd_residual, both missed (pending list).
    * - DR-17
      - The comparator's offset sigma of 4.2 mV (pair 50 um², load 5 um²) alone fills the residual window at 2.6 sigma.
      - serious
-     - The preamplifier's input pair and load carry the 200 um² of matching, and its gain divides the decision stage's offset.
-     - zcd_residual with 10 samples, the offset printed by zcd_loop.
+     - Part of the rebuilt core above, not in this netlist. Its comparator alone gave 1.8 mV sigma on the schematic.
+     - zcd_residual with 10 samples and zcd_loop, missed (pending list).
    * - DR-18
      - The drawn core was one row about 450 um long with a Metal3 track for each net: 2.9 pF of wiring, 15 to 50 fF on signal nodes, about 1.27 uA from VDDA at 90 kHz.
      - serious
-     - Compact cells: matched groups in two rows with point symmetry and dummies, stages beside each other on Metal1 and Metal2, R_off folded, a small enable shifter.
-     - signoff's wiring figures of both cells, and the supply current on the extracted block bench.
+     - Not done. The drawing of the rebuilt core kept the row of tracks (1,689 and 1,984 fF).
+     - signoff's wiring figures of both cells (pending row zcd_block).
    * - DR-19
      - The oscillator's comparator tails follow the code, their slow outputs drive a NOR latch on VDDD that flips within one step, and its short bit switches leak when hot.
      - serious
-     - Comparators into drivers of fixed current, the direction state set and cleared on both nodes with no latch regenerating at the boundary, long bit switches.
+     - Comparators with a tail of twice the code current into drivers of fixed current, the direction state set and cleared on both nodes by 300 and 600 nA against a 5 nA keeper, bit switches 4 um long, the DAC's diode and copies on VDDD, a series resistor against the fixed delay at each turn.
      - osc_flatness and rin_code4_drift at every corner, and every converter run.
    * - DR-20
      - Hi point, ss_cold, VDRV 2.2 V, V_out 2.5 V: PMOS devices on VOUT and on the higher rail take VDRV-level gates and sit half on, so the S4 latch and the rail selector have no defined state. KLU also failed the operating point at ss_cold.
      - serious
-     - Every PMOS on VOUT or the higher rail takes its gate from a level shifter in that domain, and the selector has a defined state in the dead band. No converter deck uses KLU.
-     - eff_hi and rin_drift at ss_cold, the hi point at ss_cold with V_out 2.3, 2.5 and 2.9 V.
+     - No converter deck uses KLU. VOUT-domain gates for the S4 latch and its NAND were built and ran the hi point at ss_cold, but the power stage with them lost the operating point at ff_hot, so they are not in this netlist.
+     - eff_hi and rin_drift at ss_cold.
    * - DR-21
      - Hi point from V_out 0.5 V: 15 of 16 off phases cut by the clock at 42 to 48% of peak, half rate, 43.6%.
      - serious
-     - The off phase runs to zero current, a clock edge inside it starts no on phase, a clock edge in the on phase ends it into an off phase, and a lost trip ends on a backup from LX1.
-     - The hi point from V_out 0.5 V, ``make dr3``.
+     - A sequencer with these rules and an LX1 backup in the power stage were built and run, but they lost the operating point at ff_hot, so they are not in this netlist.
+     - The hi point from V_out 0.5 V and ``make dr3``, recorded; not met in this netlist (pending row dr3_missed_trip).
    * - DR-22
      - The first off phase after EN at V_out 0.5 V trips 18 ns in with 95% of peak flowing.
      - serious
-     - Removed at its cause in the comparator (see the results).
-     - The first off phase's residual at V_out 0.5 and 3.0 V.
+     - A trickle that keeps the followers near their working level was built into the rebuilt core, which is not in this netlist.
+     - The first off phase's residual at V_out 0.5 and 3.0 V on the rebuilt core's block bench.
    * - DR-23
      - The control-rail split left the level shifter and comparator less than their followers, bias and switched wiring draw, about 4.9 uW in all.
      - serious
-     - Followers at full current only from the on-time flag, 270 nA for both drawn cells with their edges and wiring, the reference at 1.6 uW, 3.85 uW in all.
-     - ctrl_power, and the two cells' current on the extracted block bench.
+     - The split of the plan (3.85 uW in all, 270 nA for the two drawn cells). The rebuilt core drew 550 to 810 nA on its schematic, and it is not in this netlist.
+     - ctrl_power, which has no figure (pending list).
    * - DR-24
      - The CPU table needed 1,500 points a lo period where 3,500 to 4,000 were measured.
      - serious
-     - Trapezoidal integration, the table rebuilt on measured costs within 75 minutes on 8 cores, and the 30-minute aim recorded as missed.
-     - The README's bench table from the sign-off run, and the CI time.
+     - Trapezoidal integration at both points (1 ns steps at the hi point), kept after 12-period runs at every corner matched gear, and the README's table taken from the sign-off run.
+     - The README's bench table and the CI time (pending row cpu_budget).
    * - DR-25
      - R_off of 3.25 MOhm rppd settles with a time constant of 200 to 300 ns, so I_off is a few tens of percent low at the earliest trip (ff_hot, 3.0 V).
      - serious
-     - R_off of about 2 MOhm, enabled early enough that I_off has settled within 0.5% at the earliest trip, shown by a transient.
-     - A transient of I_off on the block bench at every corner, zcd_residual.
+     - A 2 MOhm R_off was built into the rebuilt core, which is not in this netlist. Its transient at 400 ns after zcd_en was 1.13% from final at tt and 0.75% at ff_hot.
+     - The rebuilt core's I_off bench, recorded; zcd_residual (pending list).
 
 Results for the first cut's findings
 ------------------------------------
@@ -260,3 +260,23 @@ DR-15
 Case 1
    A sequencer in which the off phase always runs to zero current, with a backup on LX1, was designed and run on a branch of its own but let the reverse current reach 90% of peak, so this netlist still ends a late off phase at the clock edge (pending row dr3_missed_trip).
 
+
+Results for the drawn core's findings
+-------------------------------------
+
+The runs below were made with ``signoff sim`` unless the line says otherwise. Where a run used a netlist that is not this commit's, the line names its commit.
+
+DR-16, DR-17, DR-22, DR-23 and DR-25
+   The rebuilt zero-current core (commits ec25171 to fa0873c) gave, on its schematic at tt, a loop delay of 29.5 to 75.3 ns against 12 ns and 550 to 811 nA for the two cells against 270 nA (zcd_block). Its first off phase after enable ended at +2.6% of peak at V_out 0.5 V and +8.1% at 3.0 V once the followers had a trickle from power-up. The comparator alone had an offset sigma of 1.8 mV (zcd_loop, 10 samples), and I_off was 1.13% from its final value 400 ns after zcd_en at tt (zcd_ioff). Extracted in its own configuration on commit 4d72e25, the core tripped falsely at the end of the blanking at tt and ff_hot (+62.7% and +71.3% at V_out 1.0 V) and late at ss_cold (-33.3% and -95.9%), and from commit babeb88 on it did not trip at all at tt. The netlist of this commit therefore keeps the earlier core. The notes on the zero-current loop's delay and on the drawn core's false trips hold the runs.
+
+DR-18
+   The rebuilt core's drawing kept the row of tracks, at 1,689 fF (level shifter) and 1,984 fF (comparator) of wiring. The compact drawing was not made.
+
+DR-19
+   The oscillator with drivers of fixed current is in this netlist. osc_codes on the schematic with the shunt option gave -0.02 to +3.29% at tt, 0 to +1.24% at ss_cold and -0.06 to +4.00% at ff_hot, and without the shunt option 0 to +1.20%, 0 to +0.77% and -0.04 to +2.61% (commit be68f36, scratch configuration without rshunt and gmin). The oscillator draws 119.5 nA from VDDA and 166.5 nA from VDDD at code 36 (blk_osc, tt). psw_lo ran five periods at the 10 uW point at every corner without a stop.
+
+DR-20, DR-21 and DR-11
+   A power stage with VOUT-domain gates ran the hi point at ss_cold with V_out 2.3, 2.5 and 2.9 V at 77.6%, 77.4% and 76.2% (psw_lo, four periods, commit 641bfe1), where the earlier netlist with KLU had found no operating point. Its sequencer let two off phases of 1164 and 949 ns at V_out 0.5 V run through the clock edge and end at +5.8% and +4.8% of peak (commit 42adb72), and its LX1 backup ended a missed trip at -4.8% of peak at tt and V_out 2.0 V (no_trip, commit 2af2076) but at -19% at ff_hot and V_out 3.0 V. A third PMOS in S1's low-power half cut the change of charge a cycle from VDRV 3.3 to 2.2 V to -2.49% (tt), -3.89% (ss_cold) and -1.18% (ff_hot) (psw_s1). With each of the four commits of that branch that were tried, the first (42adb72) included, the whole converter found no operating point at ff_hot (typ_hi, one period), so none of these power stages is in this netlist. Without KLU the earlier power stage found its operating point at ss_cold with V_out 2.5 V (note on simulator settings).
+
+DR-24
+   Trapezoidal integration matched gear within 0.16% of a period's energy and 0.12 points of residual at both points and every corner, with 0.74 to 0.75 of gear's points at the 10 uW point and 0.56 to 0.58 at the 0.74 mW point (note on simulator settings).

@@ -1,6 +1,6 @@
 # Power stage: reverse-current backup
 
-The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. From the first of them on, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
+The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. With each of the four of them that were tried, the first included, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
 
 The off phase ends on ZC. If ZC never comes, a backup in the power stage ends it once the current through S2 nears zero and LX1 rises towards VSS. The backup does not use the level shifter or the comparator, and it acts with HP low only.
 

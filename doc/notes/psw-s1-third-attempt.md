@@ -1,6 +1,6 @@
 # Power stage: third low-power PMOS of S1
 
-The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. From the first of them on, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
+The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. With each of the four of them that were tried, the first included, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
 
 XS1PL (300 um, well on `vmax1` with S1P) is the low-power half's PMOS, so that with HP low, V_in 1.3 V and VDRV 2.2 V S1 is no longer an NMOS source follower (design review, DR-11). Two earlier versions are recorded in the notes on the S1 rail and on the low-power PMOS of S1. Each lost the operating point at ff, 105 C, VDRV 2.2 V and V_out 3.0 V or loaded the input at the 10 uW point.
 

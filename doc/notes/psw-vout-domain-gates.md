@@ -1,6 +1,6 @@
 # Power stage: VOUT-domain gates and the S5 rail in the dead band
 
-The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. From the first of them on, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
+The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. With each of the four of them that were tried, the first included, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
 
 At the hi point at ss_cold (VDRV 2.2 V) the converter found no operating point while the storage capacitor was preset 0.1 to 0.3 V above VDRV (note on the converter's operating point). In that band every PMOS with its source on VOUT and a VDRV-level gate sits at |V_GS| of 0.1 to 0.3 V, half on, and both devices of the S5 rail selector are off, so the S4 latch, `vmax` and the drivers on both rails had no defined state.
 

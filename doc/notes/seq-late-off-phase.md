@@ -1,6 +1,6 @@
 # Sequencer: off phases longer than the period
 
-The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. From the first of them on, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
+The circuit in this note was built and run in commits 42adb72 to 88f619b, which the history holds but the netlist of this commit does not. With each of the four of them that were tried, the first included, the whole converter finds no operating point at ff_hot (typ_hi at ff_hot, one period: gmin and source stepping both failed), so the earlier power stage and sequencer stay in spice/ and rtl/.
 
 The first sequencer ended any off phase still running at the next rising clock and started no on phase in that period. At the hi point the off phase needs ton V_in / V_out, which is up to 1.14 us while V_out is below about 1.1 V, longer than the 1 us period. The clock then opened S2 and S4 with current still flowing, and the rest went through the body diodes and S5. A hi-point run from V_out 0.5 V at tt on that sequencer cut 15 of 16 off phases with 42 to 48% of peak flowing and ran at 43.6% (design review, DR-21). A missed ZC also left the sequencer waiting in its off phase until a clock edge, with S2 and S4 closed and the reverse current growing.
 
