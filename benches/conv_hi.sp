@@ -13,5 +13,5 @@ save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) 
 tran 0.5n $&stop 0 1n
 set filetype=binary
 write conv_hi.raw
-rusage totaltime tranpoints accept rejected
+rusage trantime tranpoints accept rejected
 .endc

@@ -13,5 +13,5 @@ save v(vin) i(vmeas_in) v(vinr) v(vout) i(vcap) v(vdrv) i(vdrv) v(vdda) i(vdda) 
 tran 1n $&stop 0 20n
 set filetype=binary
 write conv_lo.raw
-rusage totaltime tranpoints accept rejected
+rusage trantime tranpoints accept rejected
 .endc

@@ -11,7 +11,7 @@ save v(vin) i(vmeas_in) v(vinr) v(vout) v(xdut.clk)
 set filetype=binary
 tran 0.5n 8.3u 0 1n
 write rin_own.raw
-rusage totaltime tranpoints accept rejected
+rusage trantime tranpoints accept rejected
 
 * REFERENCE CONDITION
 alterparam vdd=3.3
@@ -21,5 +21,5 @@ option temp=27
 save v(vin) i(vmeas_in) v(vinr) v(vout) v(xdut.clk)
 tran 0.5n 8.3u 0 1n
 write rin_ref.raw
-rusage totaltime tranpoints accept rejected
+rusage trantime tranpoints accept rejected
 .endc

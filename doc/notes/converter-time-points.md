@@ -38,3 +38,20 @@ We counted the points again on scratch copies of conv_lo (25 us) and conv_hi (6 
 | 0.74 mW point, 5 ns steps | schematics, oscillator edge stages (not kept) | 1,193 to 1,201 |
 
 At the 10 uW point about 640 points lie within 20 ns of the clock edge, 960 within 20 ns of the end of the on phase and 820 within 20 ns of the zero-current trip, so the three edges take 2,400 of the 3,500. The extracted core adds about 12%, from its larger node capacitances. Steps of 2 and 5 ns at the hi point would halve its cost, but a 34 us run with 5 ns steps stopped at 1.66 us where the 6 us run had not, so they are not used. Reltol 1e-3 cuts the points within 20 ns of the three edges to about 970 (see the note on the oscillator's edge stages), but the runs still stop at the oscillator's latch.
+
+## Trapezoidal integration
+
+We counted the accepted points a period again in the settings comparison (note on simulator settings), on the netlist of commit 6f213fa with the drawn core extracted, with six to eight simulations at once on 8 cores.
+
+| run | gear, reltol 1e-4 | trap, reltol 1e-4 |
+|---|---|---|
+| 10 uW point, tt, 20 ns steps | 3,960 | 2,952 |
+| 10 uW point, ss_cold | 4,296 | 3,200 |
+| 10 uW point, ff_hot | 3,520 | 2,593 |
+| 0.74 mW point, tt (gear 0.5 ns, trap 1 ns steps) | 2,955 | 1,682 |
+| 0.74 mW point, ss_cold | 3,443 | 1,916 |
+| 0.74 mW point, ff_hot | 2,504 | 1,449 |
+
+With the fixed-current oscillator, typ_lo at tt (18 periods from the presets, commit cd6a080's netlist) took 71,130 points, 52,254 accepted and 18,876 (26.5%) rejected, about 3,000 accepted a period, and 20.5 minutes with ten simulations at once on 8 cores. The oscillator's boundary hardly moved the count, as its own note records, so the lo period stays near 3,000 points against the 2,000 we aim at, and a 100-cycle run of the 10 uW point still needs well over an hour on one core.
+
+The decks' `rusage totaltime` printed nothing after a `write` in this build, so the converter decks now print `rusage trantime`, the transient analysis time, with the point counts.
