@@ -2,7 +2,7 @@
 
 Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and presents a fixed input resistance R_in = 2L/(ton^2 f) to the rectifier, set by the frequency code alone, while it charges a 10 uF storage capacitor between 0.5 and 3.0 V. Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
-The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, and the power stage's S5 and S1P got rails of their own. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. The converter still finds no operating point at the slow corner's hi point, the 100-cycle runs of the 10 uW point outlast their time limit, and several figures are open (see the results below and `signoff/pending`).
+The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at a clock edge at tt and ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
 
 ```
  VIN ──S1──┬── LX1 ──L── LX2 ──┬──S4── VOUT        S5 damps L while idle
@@ -16,30 +16,28 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c7a317b (5,040 s on 8 cores, exit 0, SIGNOFF OPEN for both configurations, pytest 56 passed); the commits after it change only documents and the pending reasons. `sim` is `signoff sim` on the bench at the points given. 
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3f5c844 with an empty HOME, on 8 cores: pytest 63 passed, and signoff/merrin.toml ended SIGNOFF FAIL after 4,295 s of its spec group, because eff_hi had lost its figures at tt and ss_cold and ton_idle_low's sub-mV figure needed its `as_printed` key; signoff/merrin_zcd.toml was then run alone on the same clone and ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass). The commits after it add those two to the pending list and the bench, remove rin_code4_drift from it, give conv_1u 20 ns steps and change only documents and log lines otherwise; no full run was repeated on them. `sim` is `signoff sim` on the bench at the points given.
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
-| function_typ | 2045 to 2500 Ohm | 2634.8 Ohm (missed) | tt | extracted | CI, conv_hi (99 periods) |
-| function_typ | 2045 to 2500 Ohm | 2361.7 Ohm | tt | schematic | CI on eb97c0b |
-| eff_hi | at least 70% | 78.07% at tt, 76.11% at ff_hot (R_in 3279.9 Ohm) | tt, ff_hot | extracted | CI |
-| eff_hi | at least 70% | no figure | ss_cold | extracted | CI: no operating point with V_out preset a little above VDRV (note on the converter's operating point) |
-| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure | all | extracted | CI: ended by the 45-minute limit at every corner, since a 100-cycle run needs about two hours of CPU; first cut at tt: 70.8%, 100 cycles, 6.49 uW |
-| ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_zcd |
-| rin_drift | -8% to +8% | -6.71% (ss_cold, -40 C, 3.3 V) to +7.03% (tt, 105 C, 2.2 V) | the 23 points that gave a figure | extracted | CI; ff_hot at -40 C and 27 C with 3.6 V stopped with "timestep too small", ss_cold at -40 C with 2.2 and 3.6 V found no operating point |
-| zcd_residual | -10% to +15% | -36.1% to -8.6% (tt, 16 runs), -39.9% to -20.5% (ss_cold, 4), -39.8% to -10.7% (ff_hot, 6) | V_out 1.0 and 3.0 V, 10 samples each | extracted | CI; 34 of the 60 runs found no operating point |
-| zcd_block (drawn core) | -10% to +15% | -14.8%/-30.4% at tt, -20.5%/-39.8% at ss_cold, -14.2%/-26.6% at ff_hot (V_out 1.0/3.0 V) | every corner | extracted | `signoff run signoff/merrin_zcd.toml`; DRC, LVS and extraction pass |
-| ref_startup | at most 200 us | 96.8 to 105.4 us (tt, 30 samples in CI); 96.8 to 138.5 us over every corner | every corner, 30 samples each | schematic | CI (the row runs at tt) and sim, ref_start |
-| ref_stability | at least 55 deg | 74.9 to 80.4 deg (tt, 10 samples in CI); 62.5 to 83.9 deg over every corner | every corner | schematic | CI and sim, ref_loop |
-| zcmp_loop_gain (project) | at most 0.9 | 0.43 to 0.75 on the schematic; no value extracted | every corner, 10 samples each | schematic | sim, zcd_loop (the bench reads device currents by instance name) |
-| ton_typ (project) | 418 to 462 ns | 438.3 to 439.9 ns; ton_power 521.0 nW; ton_idle_low at most 0.001 mV | tt | schematic | CI, blk_ton |
-| ton drift with VDDA | | 0.37% at most from 2.2 to 3.6 V | every corner and temperature | schematic | `make ton` |
-| osc_flatness (project) | -3% to +3% | -2.2 to +9.1% (tt), -2.7 to +8.1% (ss_cold), -1.7 to +19.7% (ff_hot) | codes 4 to 511 | schematic | CI, osc_codes |
-| rin_code4_drift (project) | -8% to +8% | -11.38% (ff_hot, 105 C, 3.6 V) to +5.06% (ss_cold, -40 C, 2.2 V); 2 of 27 outside | every corner, nine points each | schematic | CI, rin_code4 |
+| eff_hi | at least 70% | 75.51% (R_in 3272 Ohm, 98 of 100 cycles) | ff_hot | extracted | CI, conv_hi |
+| eff_hi, function_typ | 70%, 2045 to 2500 Ohm | no figure: "timestep too small" at 24.25 us (tt) and 92.8 us (ss_cold) | tt, ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
+| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure: ended by the 45-minute limit at every corner | all | extracted | CI |
+| eff_lo, cycles, ctrl power, short run | | 60.2%, 17 of 17 periods, 6.60 uW (R_in 25.45 kOhm, last 4 settled periods of 18) | tt | extracted | typ_lo (`make typ`) |
+| ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, oscillator 119.5 nA (and 166.5 nA from VDDD, on an earlier netlist of the same oscillator), level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_osc, blk_zcd |
+| rin_drift | -8% to +8% | -8.32% (ss_cold, -40 C, 3.6 V) to +7.26% (tt, 105 C, 2.2 V) | the 13 of 27 points that gave a figure | extracted | CI; every ff_hot point and ss_cold at 105 C stop or find no operating point |
+| zcd_residual | -10% to +15% | -21.0% to -11.3% (tt, 1.0 V), -34.6% to -26.0% (tt, 3.0 V), -40.2% (ss_cold, 3.0 V), -8.1% to -5.1% (ff_hot, 1.0 V), -32.3% to -31.1% (ff_hot, 3.0 V) | the 22 of 60 runs that gave a figure | extracted | CI; 38 runs found no operating point |
+| zcd_block (drawn core) | -10% to +15% | -14.2% to -39.8% over the corners and both V_out points | every corner | extracted | `signoff run signoff/merrin_zcd.toml` on the CI clone |
+| ref_startup | at most 200 us | 96.8 to 105.4 us (30 samples) | tt | schematic | CI |
+| ref_stability | at least 55 deg | 74.9 to 80.4 deg (10 samples) | tt | schematic | CI |
+| zcmp_loop_gain (project) | at most 0.9 | no value on the extracted cell (the bench reads device currents by instance name); 0.43 to 0.75 on the schematic | every corner | schematic | sim, zcd_loop |
+| ton_typ, ton_power, ton_idle_low (project) | 418 to 462 ns, 600 nW, 60 mV | 438.5 to 440.1 ns, 521.1 nW, at most 0.71 mV | tt | schematic | CI, blk_ton |
+| osc_flatness (project) | -3% to +3% | -0.01 to +3.39% (tt), 0 to +1.28% (ss_cold), -0.05 to +4.13% (ff_hot); without the shunt option 0 to +1.20%, 0 to +0.77%, -0.04 to +2.61% | codes 4 to 511 | schematic | CI, osc_codes; sim without rshunt and gmin |
+| rin_code4_drift (project) | -8% to +8% | -3.47% to +2.83% | every corner, nine points each | schematic | CI, rin_code4 |
 | seq_reset | 0 outputs | 0 | tt | RTL | CI, seq_rtl (Icarus) |
 | seq_routed | 0 violations | 0 | tt | routed | CI, seq_flow |
-| seq_slack | at least 0 ns | 0.2042 ns (hold, fast corner) to 201.1 ns | slow and fast library corners | routed | CI, seq_flow |
-| eff_1u (stretch) | at least 40% | no figure | tt | extracted | CI: "timestep too small" at 1.96 ms of the 40-cycle run (on commit a21e46d, the same circuits) |
+| seq_slack | at least 0 ns | 0.2042 to 201.12 ns | slow and fast library corners | routed | CI, seq_flow |
+| eff_1u (stretch) | at least 40% | no figure: "timestep too small" at 275 us with 100 ns steps | tt | extracted | CI; the deck now steps at most 20 ns, not yet run |
 | model_agreement, model_charge, seq_bench | | not built | | | |
 
 ## Blocks
@@ -98,23 +96,24 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 | bench | deck | prints | rows | runs | time of one run | total |
 |---|---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 65.5 min (tt); ss_cold stops at its operating point | 127 min |
-| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit; a 100-cycle run needs about two hours) | 135 min |
-| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 32.9 min, then "timestep too small" | 33 min |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 3.8 to 10.8 min | 232 min |
-| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.3 to 3.1 min | 107 min |
-| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 0.5 to 0.8 min | 17 min |
-| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 0.9 min | 2.5 min |
-| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.4 min | 1.2 min |
-| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.2 min |
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (ff_hot, 107 periods); tt and ss_cold stop | 128 min |
+| conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit) | 135 min |
+| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 5.5 min, then "timestep too small" | 5.5 min |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 1.5 to 10.5 min | 171 min |
+| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.3 to 2.3 min | 78 min |
+| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 1.4 to 1.6 min | 40 min |
+| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 2.4 min | 7 min |
+| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.4 min | 1.1 min |
+| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.3 min |
 | ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 10 | under 0.1 min | 0.1 min |
 | zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 10 | under 0.1 min (no value on the extracted cell) | 0.3 min |
 | seq_rtl | benches/seq_reset.sv (Icarus) | unknowns, cycles, samples | seq_reset | 1 | under 0.1 min | under 0.1 min |
 | seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 1.0 min | 1.0 min |
-| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 42 s for its spec group |
-| blk_zcd, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
+| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 37 s for its spec group |
+| typ_hi, typ_lo | benches/conv_hi.sp, conv_lo.sp with `--at periods` | as conv_hi and conv_lo | none (`make typ`) | 2 | typ_lo 20.5 min at tt with ten runs at once; typ_hi stops at 24.25 us | |
+| blk_zcd, blk_osc, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
 
-Times are from the CI run on commit c7a317b. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files, which is close to its CPU time, because the decks print no CPU time of their own. The runs add up to about 660 CPU minutes against the budget of 150, and the converter and R_in runs take 630 of them. The whole `.ci/run` took 5,040 s, 4,952 s of it in the spec group of signoff/merrin.toml.
+Times are from the CI run on commit 3f5c844. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 570 minutes against the plan's 480 CPU minutes, and the spec group took 4,295 s, so the whole `.ci/run` takes about 80 minutes against the 75 that the plan allows and the specification's aim of 30, which is missed. The converter decks print their transient CPU time and their accepted and rejected points in the run log from the commit after that run on.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 

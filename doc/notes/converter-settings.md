@@ -18,3 +18,11 @@ Both settings ran the same scratch copies of conv_lo (165 us, 20 ns steps) and c
 Trap takes 0.74 to 0.75 of gear's points at the 10 uW point and 0.56 to 0.58 at the 0.74 mW point, where its step cap is also twice as long. Every departure is within the 0.5% of energy and 0.5% of peak that we set as the bar. The 10 uW point at ss_cold ran for 185 us, because its oscillator runs at about 73 kHz there and 165 us held only 11 whole periods.
 
 The hi point at ss_cold found its operating point with V_out preset at 2.5 V and VDRV at 2.2 V once KLU was gone, with trap and with gear, and it charged in 11 of its 12 periods (the first period starts the converter).
+
+## Shunt and gmin
+
+The 100 GOhm shunt from every node (rshunt) and gmin of 1e-11 stay in every run. They add about 30 pA to the oscillator's code current for each bit that is on, so osc_flatness reads -0.01 to +3.39% at tt and -0.05 to +4.13% at ff_hot with them and 0 to +1.20% and -0.04 to +2.61% without (note on the oscillator's fixed-current boundary). The whole converter was not run without them, and its operating point is the reason they were added, so they go only once a converter run at every corner holds without them.
+
+## The 0.74 mW point over a whole run
+
+The 16 us comparison did not show that the 0.74 mW point holds for 107 periods. In the sign-off run on commit 3f5c844, with the fixed-current oscillator, conv_hi ran to its end at ff_hot but stopped with "timestep too small" at 24.25 us at tt and at 92.8 us at ss_cold. The tt stop is at a clock edge of the oscillator (note on the oscillator's stop at the 0.74 mW point). Whether gear with 0.5 ns steps would hold there was not run.
