@@ -211,7 +211,7 @@ The third landing was reviewed by reading its netlists and layout script, by rer
    * - DR-24
      - The CPU table needed 1,500 points a lo period where 3,500 to 4,000 were measured.
      - serious
-     - Trapezoidal integration at both points (1 ns steps at the hi point), kept after 12-period runs at every corner matched gear, and the README's table taken from the sign-off run.
+     - Trapezoidal integration at both points, kept after 12-period runs at every corner matched gear, with 0.5 ns steps at the hi point, where 1 ns steps stopped over a whole run, and the README's table taken from the sign-off run.
      - The README's bench table and the CI time (pending row cpu_budget).
    * - DR-25
      - R_off of 3.25 MOhm rppd settles with a time constant of 200 to 300 ns, so I_off is a few tens of percent low at the earliest trip (ff_hot, 3.0 V).

@@ -110,7 +110,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 | seq_rtl | benches/seq_reset.sv (Icarus) | unknowns, cycles, samples | seq_reset | 1 | under 0.1 min | under 0.1 min |
 | seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 1.0 min | 1.0 min |
 | zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 37 s for its spec group |
-| typ_hi, typ_lo | benches/conv_hi.sp, conv_lo.sp with `--at periods` | as conv_hi and conv_lo | none (`make typ`) | 2 | typ_lo 20.5 min at tt with ten runs at once; typ_hi stops at 24.25 us | |
+| typ_hi, typ_lo | benches/conv_hi.sp, conv_lo.sp with `--at periods` | as conv_hi and conv_lo | none (`make typ`) | 2 | typ_lo 20.5 min at tt with ten runs at once; typ_hi with 1 ns steps stopped at 24.25 us, and with 0.5 ns steps ran 28 periods in 786 s of CPU, but its reservoir had not settled, so it printed no efficiency | |
 | blk_zcd, blk_osc, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
 
 Times are from the CI run on commit 3f5c844. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 570 minutes against the plan's 480 CPU minutes, and the spec group took 4,295 s, so the whole `.ci/run` takes about 80 minutes against the 75 that the plan allows and the specification's aim of 30, which is missed. The converter decks print their transient CPU time and their accepted and rejected points in the run log from the commit after that run on.
@@ -119,7 +119,7 @@ Efficiency is the energy into the storage capacitor, less the energy drawn from 
 
 ### Simulator settings
 
-Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point and 1 ns at the 0.74 mW point. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point and 0.5 ns at the 0.74 mW point. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so the 0.74 mW decks step at most 0.5 ns from the commit after the sign-off run on. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
 ngspice restarts a failed Newton solve from the failed iterate, no device starts the retry from a prediction, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names (note on time points).
 
