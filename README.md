@@ -16,7 +16,7 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3f5c844 with an empty HOME, on 8 cores: pytest 63 passed, and signoff/merrin.toml ended SIGNOFF FAIL after 4,295 s of its spec group, because eff_hi had lost its figures at tt and ss_cold and ton_idle_low's sub-mV figure needed its `as_printed` key; signoff/merrin_zcd.toml was then run alone on the same clone and ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass). The commits after it add those two to the pending list and the bench, remove rin_code4_drift from it, give conv_1u 20 ns steps and change only documents and log lines otherwise; no full run was repeated on them. `sim` is `signoff sim` on the bench at the points given.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3f5c844 with an empty HOME, on 8 cores: pytest 63 passed, and signoff/merrin.toml ended SIGNOFF FAIL after 4,295 s of its spec group, because eff_hi had lost its figures at tt and ss_cold and ton_idle_low's sub-mV figure needed its `as_printed` key; signoff/merrin_zcd.toml was then run alone on the same clone and ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass). The commits after it add those two to the pending list and the bench, remove rin_code4_drift from it, give conv_hi 0.5 ns steps and change only documents and log lines otherwise; no full run was repeated on them. `sim` is `signoff sim` on the bench at the points given.
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Each figure names the run that made it and whether the level shifter and compara
 | seq_reset | 0 outputs | 0 | tt | RTL | CI, seq_rtl (Icarus) |
 | seq_routed | 0 violations | 0 | tt | routed | CI, seq_flow |
 | seq_slack | at least 0 ns | 0.2042 to 201.12 ns | slow and fast library corners | routed | CI, seq_flow |
-| eff_1u (stretch) | at least 40% | no figure: "timestep too small" at 275 us with 100 ns steps | tt | extracted | CI; the deck now steps at most 20 ns, not yet run |
+| eff_1u (stretch) | at least 40% | no figure: "timestep too small" at 275 us with 100 ns steps | tt | extracted | CI |
 | model_agreement, model_charge, seq_bench | | not built | | | |
 
 ## Blocks
@@ -119,7 +119,7 @@ Efficiency is the energy into the storage capacitor, less the energy drawn from 
 
 ### Simulator settings
 
-Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point and 0.5 ns at the 0.74 mW point. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so the 0.74 mW decks step at most 0.5 ns from the commit after the sign-off run on. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point and 0.5 ns at the 0.74 mW point. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns from the commit after the sign-off run on. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
 ngspice restarts a failed Newton solve from the failed iterate, no device starts the retry from a prediction, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names (note on time points).
 
