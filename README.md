@@ -119,7 +119,7 @@ Efficiency is the energy into the storage capacitor, less the energy drawn from 
 
 ### Simulator settings
 
-Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point and 0.5 ns at the 0.74 mW point. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns from the commit after the sign-off run on. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point, 0.5 ns in conv_hi and 1 ns in rin. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns from the commit after the sign-off run on. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
 ngspice restarts a failed Newton solve from the failed iterate, no device starts the retry from a prediction, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names (note on time points).
 
