@@ -4,7 +4,7 @@ Merrin input resistance at the 0.74 mW point from a stiff source, at the run's c
 .param vin=1.3 vsrc=1.3 rs=1 vout=2.5 hp=1 code=400
 .include rig.spice
 
-* Trapezoidal steps of up to 1 ns, as conv_hi. KLU fails the operating point at ss_cold.
+* Trapezoidal steps of up to 1 ns. KLU fails the operating point at ss_cold.
 
 .control
 save v(vin) i(vmeas_in) v(vinr) v(vout) v(xdut.clk)

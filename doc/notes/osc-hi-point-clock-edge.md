@@ -1,6 +1,6 @@
 # Oscillator: the 0.74 mW point stops at a clock edge
 
-With the fixed-current oscillator and trapezoidal steps of up to 1 ns, the 0.74 mW point at tt stops with "timestep too small" at 24.249 us, in the short run of `make typ` (typ_hi, 30 periods) and in conv_hi of the sign-off run on commit 3f5c844 alike. The message names the reference's PNP. At ss_cold conv_hi stopped at 92.8 us, naming LX1, and that stop was not traced.
+With the fixed-current oscillator and trapezoidal steps of up to 1 ns, the 0.74 mW point at tt stops with "timestep too small" at 24.249 us, in the short run of `make typ` (typ_hi, 30 periods) and in conv_hi of the sign-off run on commit 3f5c844 alike. The message names the reference's PNP. At ss_cold conv_hi stopped at 92.8 us, naming LX1, and conv_1u at tt stopped at 275 us with its 100 ns steps. Neither stop was traced.
 
 We traced the tt stop by rerunning the same deck from 23.9 us with every node saved. Up to the stop the steps are the 1 ns cap. In the last accepted points the largest moves are on the oscillator's clock buffer: `clkb` moves 0.42 V and CLK 0.34 V in a step, with `up` 0.12 V and `down` 0.09 V, and the sequencer's clock inputs follow. So the failed solve is at a rising clock edge, where the first inverter of the clock buffer is fed by `up`, a node that the 300 nA drivers move in about 20 ns. That inverter is a logic gate on a slow analog edge, which the boundary rule forbids. The 10 uW point ran without a stop in psw_lo at every corner and in typ_lo at tt, and why the edge fails at the 0.74 mW point only was not found.
 
