@@ -218,6 +218,11 @@ The third landing was reviewed by reading its netlists and layout script, by rer
      - serious
      - A 2 MOhm R_off was built into the rebuilt core, which is not in this netlist. Its transient at 400 ns after zcd_en was 1.13% from final at tt and 0.75% at ff_hot.
      - The rebuilt core's I_off bench, recorded; zcd_residual (pending list).
+   * - DR-26
+     - The documents gave f = FCODE x 2.5 kHz and R_in by code alone, true at typical only, and wrote failing rows as not run.
+     - minor
+     - Both stated at typical with the corners' figures, and failing rows written as failing.
+     - The README's tables.
 
 Results for the first cut's findings
 ------------------------------------

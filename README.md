@@ -1,6 +1,6 @@
 # Merrin
 
-Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and presents a fixed input resistance R_in = 2L/(ton^2 f) to the rectifier, set by the frequency code alone, while it charges a 10 uF storage capacitor between 0.5 and 3.0 V. Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
+Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and charges a 10 uF storage capacitor between 0.5 and 3.0 V, while it presents to the rectifier an input resistance set by the frequency code, R_in = 2L/(ton^2 f) at typical. The process corners move R_in with the rppd and MIM devices that set f and ton, and at the 0.74 mW point the late zero-current trip raises it (function_typ, pending). Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
 The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at a clock edge at tt and ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
 
@@ -21,23 +21,24 @@ Each figure names the run that made it and whether the level shifter and compara
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
 | eff_hi | at least 70% | 75.51% (R_in 3272 Ohm, 98 of 100 cycles) | ff_hot | extracted | CI, conv_hi |
-| eff_hi, function_typ | 70%, 2045 to 2500 Ohm | no figure: "timestep too small" at 24.25 us (tt) and 92.8 us (ss_cold) | tt, ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
+| eff_hi | at least 70% | fails at tt and ss_cold, where the runs stop with "timestep too small" at 24.25 us (tt) and 92.8 us (ss_cold) before a figure | tt, ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
+| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2634.8 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in; in CI the tt run stopped before a figure | tt | extracted | conv_hi on commit c7a317b |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure: ended by the 45-minute limit at every corner | all | extracted | CI |
 | eff_lo, cycles, ctrl power, short run | | 60.2%, 17 of 17 periods, 6.60 uW (R_in 25.45 kOhm, last 4 settled periods of 18) | tt | extracted | typ_lo (`make typ`) |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, oscillator 119.5 nA (and 166.5 nA from VDDD, on an earlier netlist of the same oscillator), level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_osc, blk_zcd |
 | rin_drift | -8% to +8% | -8.32% (ss_cold, -40 C, 3.6 V) to +7.26% (tt, 105 C, 2.2 V) | the 13 of 27 points that gave a figure | extracted | CI; every ff_hot point and ss_cold at 105 C stop or find no operating point |
 | zcd_residual | -10% to +15% | -21.0% to -11.3% (tt, 1.0 V), -34.6% to -26.0% (tt, 3.0 V), -40.2% (ss_cold, 3.0 V), -8.1% to -5.1% (ff_hot, 1.0 V), -32.3% to -31.1% (ff_hot, 3.0 V) | the 22 of 60 runs that gave a figure | extracted | CI; 38 runs found no operating point |
 | zcd_block (drawn core) | -10% to +15% | -14.2% to -39.8% over the corners and both V_out points | every corner | extracted | `signoff run signoff/merrin_zcd.toml` on the CI clone |
-| ref_startup | at most 200 us | 96.8 to 105.4 us (30 samples) | tt | schematic | CI |
+| ref_startup | at most 200 us | 96.8 to 105.4 us (30 samples), with each bias line ending in a diode-connected NMOS (the on-time line in two stacked) and VREF on one gate; wired to their blocks as at the top level, the lines carry more load and the reference settles later, which ref_start does not measure | tt | schematic | CI |
 | ref_stability | at least 55 deg | 74.9 to 80.4 deg (10 samples) | tt | schematic | CI |
-| zcmp_loop_gain (project) | at most 0.9 | no value on the extracted cell (the bench reads device currents by instance name); 0.43 to 0.75 on the schematic | every corner | schematic | sim, zcd_loop |
+| zcmp_loop_gain (project) | at most 0.9 | fails on the extracted cell, where the bench prints no value because it reads device currents by instance name; 0.43 to 0.75 on the schematic | every corner | schematic | sim, zcd_loop |
 | ton_typ, ton_power, ton_idle_low (project) | 418 to 462 ns, 600 nW, 60 mV | 438.5 to 440.1 ns, 521.1 nW, at most 0.71 mV | tt | schematic | CI, blk_ton |
-| osc_flatness (project) | -3% to +3% | -0.01 to +3.39% (tt), 0 to +1.28% (ss_cold), -0.05 to +4.13% (ff_hot); without the shunt option 0 to +1.20%, 0 to +0.77%, -0.04 to +2.61% | codes 4 to 511 | schematic | CI, osc_codes; sim without rshunt and gmin |
+| osc_flatness (project) | -3% to +3% | f per code against code 128: -0.01 to +3.39% (tt), 0 to +1.28% (ss_cold), -0.05 to +4.13% (ff_hot); without the shunt option 0 to +1.20%, 0 to +0.77%, -0.04 to +2.61% | codes 4 to 511 | schematic | CI, osc_codes; sim without rshunt and gmin |
 | rin_code4_drift (project) | -8% to +8% | -3.47% to +2.83% | every corner, nine points each | schematic | CI, rin_code4 |
 | seq_reset | 0 outputs | 0 | tt | RTL | CI, seq_rtl (Icarus) |
 | seq_routed | 0 violations | 0 | tt | routed | CI, seq_flow |
 | seq_slack | at least 0 ns | 0.2042 to 201.12 ns | slow and fast library corners | routed | CI, seq_flow |
-| eff_1u (stretch) | at least 40% | no figure: "timestep too small" at 275 us with 100 ns steps | tt | extracted | CI |
+| eff_1u (stretch) | at least 40% | fails: the run stops with "timestep too small" at 275 us with 100 ns steps, before a figure | tt | extracted | CI |
 | model_agreement, model_charge, seq_bench | | not built | | | |
 
 ## Blocks
@@ -69,7 +70,15 @@ The sequencer netlist is generated by `make seq` (Yosys with `syn/merrin_seq.tcl
 | VSS | ground | | one net, also the Kelvin reference of the level shifter |
 | EN | logic in | VDDD | low holds every switch off and the sequencer in reset |
 | HP | logic in | VDDD | high enables the high-power halves of S1 to S4 |
-| FCODE0 to FCODE8 | logic in | VDDD | f = FCODE x 2.5 kHz |
+| FCODE0 to FCODE8 | logic in | VDDD | f = FCODE x 2.5 kHz at typical; the process corners move it with the rppd and MIM corners |
+
+Both f and ton are set by VREF/I_B, the reference's rppd resistor, and by each block's MIM capacitor, so at the process corners f and ton move in opposite directions and R_in at a given code moves with them. Temperature and supply move them far less (rin_code4_drift). These figures are from the timing blocks on their own, biased by the reference, as schematics (sim rin_code4 at the corner's own temperature and supply, and sim osc_codes for code 511):
+
+| corner | f at code 4 | f at code 511 | ton | 2L/(ton^2 f) at code 4 | against tt |
+|---|---|---|---|---|---|
+| tt, 27 C, 3.3 V | 10.22 kHz | 1279.5 kHz | 439.9 ns | 222.5 kOhm | |
+| ss_cold, -40 C, 2.2 V | 8.148 kHz | 1031.6 kHz | 532.4 ns | 190.5 kOhm | -14.4% |
+| ff_hot, 105 C, 3.6 V | 13.00 kHz | 1604.9 kHz | 358.1 ns | 263.9 kOhm | +18.6% |
 
 ### Zero-current detection
 
