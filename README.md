@@ -2,7 +2,7 @@
 
 Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and charges a 10 uF storage capacitor between 0.5 and 3.0 V, while it presents to the rectifier an input resistance set by the frequency code, R_in = 2L/(ton^2 f) at typical. The process corners move R_in with the rppd and MIM devices that set f and ton, and at the 0.74 mW point the late zero-current trip raises it (function_typ, pending). Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
-The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at a clock edge at tt and ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
+The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at a clock edge at tt and ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, a short run of the 10 uW point charges at 52.6% at ff_hot, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
 
 ```
  VIN ──S1──┬── LX1 ──L── LX2 ──┬──S4── VOUT        S5 damps L while idle
@@ -22,8 +22,9 @@ Each figure names the run that made it and whether the level shifter and compara
 |---|---|---|---|---|---|
 | eff_hi | at least 70% | 75.51% (R_in 3272 Ohm, 98 of 100 cycles) | ff_hot | extracted | CI, conv_hi |
 | eff_hi | at least 70% | fails at tt and ss_cold, where the runs stop with "timestep too small" at 24.25 us (tt) and 92.8 us (ss_cold) before a figure | tt, ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
-| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2634.8 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in; in CI the tt run stopped before a figure | tt | extracted | conv_hi on commit c7a317b |
-| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | no figure: ended by the 45-minute limit at every corner | all | extracted | CI |
+| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2634.8 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in; in CI the tt run stopped before a figure | tt | extracted | conv_hi in the sign-off run started on commit a21e46d, an earlier netlist with the oscillator before DR-19 |
+| eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | fail: each of their runs was ended by its 45-minute limit before a figure | all | extracted | CI |
+| eff_lo, short run | at least 55% | fails at ff_hot: 52.58% over 22 settled periods (R_in 30.61 kOhm, 22 of 22 cycles) | ff_hot | extracted | sim typ_lo, reservoir preset (below) |
 | eff_lo, cycles, ctrl power, short run | | 60.2%, 17 of 17 periods, 6.60 uW (R_in 25.45 kOhm, last 4 settled periods of 18) | tt | extracted | typ_lo (`make typ`) |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, oscillator 119.5 nA (and 166.5 nA from VDDD, on an earlier netlist of the same oscillator), level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_osc, blk_zcd |
 | rin_drift | -8% to +8% | -8.32% (ss_cold, -40 C, 3.6 V) to +7.26% (tt, 105 C, 2.2 V) | the 13 of 27 points that gave a figure | extracted | CI; every ff_hot point and ss_cold at 105 C stop or find no operating point |
@@ -40,6 +41,8 @@ Each figure names the run that made it and whether the level shifter and compara
 | seq_slack | at least 0 ns | 0.2042 to 201.12 ns | slow and fast library corners | routed | CI, seq_flow |
 | eff_1u (stretch) | at least 40% | fails: the run stops with "timestep too small" at 275 us with 100 ns steps, before a figure | tt | extracted | CI |
 | model_agreement, model_charge, seq_bench | | not built | | | |
+
+At ff_hot the converter's R_in is about 30.6 kOhm against the 25.25 kOhm source, so from its 0.5 V preset the reservoir needs more periods to settle than a short run holds. The ff_hot short run was therefore `signoff sim signoff/merrin.toml typ_lo --corner ff_hot --at periods=18 --at vin=0.554 --at vsrc=1.0`, which presets the reservoir near its steady state of about 0.555 V and keeps the source at 1.0 V. The bench's post rejects that preset, so the efficiency was computed from the same raw file by `merrin.converter.efficiency` with V_in 0.5 V and R_s 25.25 kOhm, as the post would.
 
 ## Blocks
 
