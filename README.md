@@ -2,7 +2,7 @@
 
 Merrin is a buck-boost converter IP for IHP SG13G2 that harvests energy from an RF rectifier for a wirelessly powered sensor tag on industrial machinery (-40 to 105 C). It runs open loop in discontinuous conduction and charges a 10 uF storage capacitor between 0.5 and 3.0 V, while it presents to the rectifier an input resistance set by the frequency code, R_in = 2L/(ton^2 f) at typical. The process corners move R_in with the rppd and MIM devices that set f and ton, and at the 0.74 mW point the late zero-current trip raises it (function_typ, pending). Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv devices, and the phase sequencer is SystemVerilog synthesised to sg13g2_stdcell and simulated as transistors.
 
-The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at a clock edge at tt and ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, a short run of the 10 uW point charges at 52.6% at ff_hot, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
+The blocks are at their second cut: the reference, the on-time generator and the zero-current core were reworked after the review of the first cut, the power stage's S5 and S1P got rails of their own, and the oscillator now sets its direction state through drivers of fixed current with no latch at the boundary to logic. The zero-current core (level shifter and comparator) is drawn, DRC and LVS clean, and every row simulates it extracted. The sequencer is routed through the kit's stock OpenROAD flow. Every converter run uses trapezoidal integration without KLU. The 0.74 mW point stops at ss_cold, the 100-cycle runs of the 10 uW point outlast their time limit, a short run of the 10 uW point charges at 52.6% at ff_hot, and several figures are open (see the results below and `signoff/pending`). A rebuilt zero-current core and a power stage and sequencer with an off phase that runs to zero current were built and run, but they are not in this netlist, because the first did not trip when extracted and the second lost the operating point at ff_hot (design review, drawn core's findings).
 
 ```
  VIN ──S1──┬── LX1 ──L── LX2 ──┬──S4── VOUT        S5 damps L while idle
@@ -16,13 +16,13 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3f5c844 with an empty HOME, on 8 cores: pytest 63 passed, and signoff/merrin.toml ended SIGNOFF FAIL after 4,295 s of its spec group, because eff_hi had lost its figures at tt and ss_cold and ton_idle_low's sub-mV figure needed its `as_printed` key; signoff/merrin_zcd.toml was then run alone on the same clone and ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass). The commits after it add those two to the pending list and the bench, remove rin_code4_drift from it, give conv_hi 0.5 ns steps and change only documents and log lines otherwise; no full run was repeated on them. `sim` is `signoff sim` on the bench at the points given.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit e045d91 with an empty HOME, on 8 cores: pytest 63 passed, signoff/merrin.toml ended SIGNOFF OPEN after 4,614 s of its spec group, signoff/merrin_zcd.toml ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass), and the whole run took 4,707 s. The commit after it changes documents and pending reasons only. `sim` is `signoff sim` on the bench at the points given.
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
-| eff_hi | at least 70% | 75.51% (R_in 3272 Ohm, 98 of 100 cycles) | ff_hot | extracted | CI, conv_hi |
-| eff_hi | at least 70% | fails at tt and ss_cold, where the runs stop with "timestep too small" at 24.25 us (tt) and 92.8 us (ss_cold) before a figure | tt, ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
-| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2634.8 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in; in CI the tt run stopped before a figure | tt | extracted | conv_hi in the sign-off run started on commit a21e46d, an earlier netlist with the oscillator before DR-19 |
+| eff_hi | at least 70% | 77.78% (tt, R_in 2616 Ohm, 99 of 100 cycles) and 75.68% (ff_hot, R_in 3261 Ohm, 98 of 100 cycles) | tt, ff_hot | extracted | CI, conv_hi |
+| eff_hi | at least 70% | fails at ss_cold, where the run stops with "timestep too small" at 74.2 us before a figure | ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
+| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2616 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in | tt | extracted | CI, conv_hi |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | fail: each of their runs was ended by its 45-minute limit before a figure | all | extracted | CI |
 | eff_lo, short run | at least 55% | fails at ff_hot: 52.58% over 22 settled periods (R_in 30.61 kOhm, 22 of 22 cycles) | ff_hot | extracted | sim typ_lo, reservoir preset (below) |
 | eff_lo, cycles, ctrl power, short run | | 60.2%, 17 of 17 periods, 6.60 uW (R_in 25.45 kOhm, last 4 settled periods of 18) | tt | extracted | typ_lo (`make typ`) |
@@ -108,30 +108,30 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 | bench | deck | prints | rows | runs | time of one run | total |
 |---|---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (ff_hot, 107 periods); tt and ss_cold stop | 128 min |
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (tt) and 72.8 min (ff_hot), 107 periods; ss_cold stops after 39.5 min | 179 min |
 | conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit) | 135 min |
-| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 5.5 min, then "timestep too small" | 5.5 min |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 1.5 to 10.5 min | 171 min |
-| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.3 to 2.3 min | 78 min |
-| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 1.4 to 1.6 min | 40 min |
-| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 2.4 min | 7 min |
-| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.4 min | 1.1 min |
-| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.3 min |
+| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 3.9 min, then "timestep too small" | 3.9 min |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 1.7 to 8.6 min | 157 min |
+| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.4 to 2.5 min | 85 min |
+| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 1.4 to 1.6 min | 41 min |
+| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 2.3 min | 7 min |
+| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.3 min | 1.0 min |
+| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.1 min |
 | ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 10 | under 0.1 min | 0.1 min |
 | zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 10 | under 0.1 min (no value on the extracted cell) | 0.3 min |
 | seq_rtl | benches/seq_reset.sv (Icarus) | unknowns, cycles, samples | seq_reset | 1 | under 0.1 min | under 0.1 min |
-| seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 1.0 min | 1.0 min |
-| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 37 s for its spec group |
+| seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 0.9 min | 0.9 min |
+| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 45 s for its spec group |
 | typ_hi, typ_lo | benches/conv_hi.sp, conv_lo.sp with `--at periods` | as conv_hi and conv_lo | none (`make typ`) | 2 | typ_lo 20.5 min at tt with ten runs at once; typ_hi with 1 ns steps stopped at 24.25 us, and with 0.5 ns steps ran 28 periods in 786 s of CPU, but its reservoir had not settled, so it printed no efficiency | |
 | blk_zcd, blk_osc, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
 
-Times are from the CI run on commit 3f5c844. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 570 minutes against the plan's 480 CPU minutes, and the spec group took 4,295 s, so the whole `.ci/run` takes about 80 minutes against the 75 that the plan allows and the specification's aim of 30, which is missed. The converter decks print their transient CPU time and their accepted and rejected points in the run log from the commit after that run on.
+Times are from the CI run on commit e045d91. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 610 minutes against the plan's 480 CPU minutes, and the spec group took 4,614 s, so the whole `.ci/run` took 4,707 s (78.5 minutes) against the 75 minutes that the plan allows and the specification's aim of 30, which is missed. The converter decks print their transient CPU time and their accepted and rejected points in the run log (conv_hi at tt: 3,967 s and 278,292 accepted points).
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
 ### Simulator settings
 
-Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point, 0.5 ns in conv_hi and 1 ns in rin. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns from the commit after the sign-off run on. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point, 0.5 ns in conv_hi and 1 ns in rin. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns. With them conv_hi ran its whole run at tt and ff_hot in CI, and stopped at 74.2 us at ss_cold. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
 ngspice restarts a failed Newton solve from the failed iterate, no device starts the retry from a prediction, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names (note on time points).
 
