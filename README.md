@@ -16,7 +16,7 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit e045d91 with an empty HOME, on 8 cores: pytest 63 passed, signoff/merrin.toml ended SIGNOFF OPEN after 4,614 s of its spec group, signoff/merrin_zcd.toml ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass), and the whole run took 4,707 s. The commit after it changes documents and pending reasons only. `sim` is `signoff sim` on the bench at the points given.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit e045d91 with an empty HOME, on 8 cores: pytest 63 passed, signoff/merrin.toml ended SIGNOFF OPEN after 4,614 s of its spec group, signoff/merrin_zcd.toml ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass), and the whole run took 4,707 s. The commits after it change documents and pending reasons only. `sim` is `signoff sim` on the bench at the points given.
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 | bench | deck | prints | rows | runs | time of one run | total |
 |---|---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (tt) and 72.8 min (ff_hot), 107 periods; ss_cold stops after 39.5 min | 179 min |
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (tt, 107 periods) and 72.8 min (ff_hot, 135 periods), each 108 us; ss_cold stops after 39.5 min | 179 min |
 | conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit) | 135 min |
 | conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 3.9 min, then "timestep too small" | 3.9 min |
 | rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 1.7 to 8.6 min | 157 min |
