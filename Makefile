@@ -3,7 +3,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PYTHON ?= python3
 CONFIG := signoff/merrin.toml
 
-.PHONY: typ-hi typ-lo gds psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
+.PHONY: typ-hi typ-lo gds plots psw-s1 psw-fast-low-supply psw-lo psw-hi-low-vout all seq typ test pytest signoff dr1 dr3 dr7 dr10 dr13 ton zcd-corners zcd-loop zcd-replica zcd-release clean
 
 all: seq
 
@@ -93,6 +93,10 @@ psw-hi-low-vout: seq
 # ZERO-CURRENT CORE LAYOUT
 gds:
 	$(PYTHON_EXE) layout/zcd.py merrin_zls merrin_zcmp
+
+# plots of both drawn cells for the README, doc/zls.png and doc/zcmp.png
+plots: gds
+	$(PYTHON_EXE) layout/plot.py zls zcmp
 
 # SEQUENCER FLOW
 SEQ_FLOW := $(CURDIR)/build/seq_flow

@@ -20,6 +20,7 @@ NEAR_PITCH = 1.0  # wider for the nodes that the first tracks carry
 DEVICE_GAP = 1.0
 MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
+LATCHUP_REACH = 20.0  # LU.a and LU.b: every part of a source or drain within 20 um of a tie; the script keeps 1 um in hand
 
 # DEVICES, name type drain gate source bulk w l (um)
 LVLUP = [
@@ -237,6 +238,7 @@ def zls_devices():
 def zcmp_devices():
     devices = split(split(split(ZCMP, "XM1", 5), "XM2", 4), "XM2B", 2)
     devices = split(split(devices, "XM3", 5), "XM4", 4)
+    devices = split(devices, "XMF5", 2)  # two 20u halves, so ties below and above reach every part
     table = {d[0]: d for d in devices}
 
     # input pair mirrored about the middle unit of XM1, A for XM1, B for XM2, C for XM2B at half width
@@ -366,6 +368,13 @@ class Drawing:
         if kind == "n":
             self.strip(start, -2.5, end, -2.0, well=False)
             self.via1_drop(bulk, start + 0.25, -2.25)
+            if height + 2.0 > LATCHUP_REACH - 1.0:
+                # p-taps above and up the left end too, where a drain's top lies beyond the reach of the tie below
+                top = height + 1.0
+                self.strip(start, top, end, top + 0.5, well=False)
+                self.strip(start, -2.0, start + 0.5, top, well=False)
+                if (top + 2.0) / 2 > LATCHUP_REACH - 1.0:
+                    raise ValueError(f"NMOS {height} um wide at x={start:.3f} lies beyond the reach of its ties")
         else:
             # n-taps below, above and at the left end, so no P+ lies 20 um from a tie
             top = height + 1.0
@@ -374,6 +383,8 @@ class Drawing:
             self.strip(start, -1.0, start + 0.5, top, well=True)
             self.via1_drop(bulk, start + 0.25, -1.25)
             self.box(NWELL, start - 0.31, -1.81, end + 0.31, top + 0.81)
+            if (top + 1.0) / 2 > LATCHUP_REACH - 1.0:
+                raise ValueError(f"PMOS {height} um wide at x={start:.3f} lies beyond the reach of its ties")
         self.x = end + GROUP_GAP
 
     # R_OFF

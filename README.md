@@ -138,7 +138,7 @@ ngspice restarts a failed Newton solve from the failed iterate, no device starts
 ## What is checked and what is not
 
 - Kind models does not check that the corners are there, that the blocks are transistors, or that a figure comes from a simulation. The corners are the three locked ones (tt, ss_cold, ff_hot, with the kit's wcs and bcs passive corners at the extremes). Every bench includes `spice/merrin.spice` or a block file, and the sign-off tool replaces every listed cell with its schematic and loads the kit's device models. The post script reads only the raw file that ngspice wrote in the same run, and checks the presets at its first point.
-- The level shifter and comparator are drawn by `layout/zcd.py` (`make gds`, which writes build/gds/), with the comparator's input pair and load and the level shifter's followers, sources and replica stacks common-centroid with dummies. Both cells are DRC and LVS clean in `signoff/merrin_zcd.toml`, and every row of both configurations simulates them extracted (capacitance only). The reference is not drawn, so the drawn core's own row cannot pass yet. Plots of both cells are `doc/zls.png` and `doc/zcmp.png`.
+- The level shifter and comparator are drawn by `layout/zcd.py` (`make gds`, which writes build/gds/), with the comparator's input pair and load and the level shifter's followers, sources and replica stacks common-centroid with dummies. Both cells are DRC and LVS clean in `signoff/merrin_zcd.toml`, every part of each source and drain lies within 20 um of a tie of its well or substrate (the layout script stops on a device that its ties would not reach), and every row of both configurations simulates them extracted (capacitance only). The reference is not drawn, so the drawn core's own row cannot pass yet. Plots of both cells are `doc/zls.png` and `doc/zcmp.png` (`make plots`, by `layout/plot.py`).
 - The sequencer's reset test (`benches/seq_reset.sv`, Icarus, bench seq_rtl) and its route through the kit's stock OpenROAD flow (`make seq-flow`, bench seq_flow) run in CI. The flow's DRC runs the platform's deck without its density rules, which cover a whole chip (global density and 800 um tiles); they are left to the top level. The self-checking bench around the converter model is not built, because the model is not.
 - Three faults are planted as patches in `tests/faults/`: a mistyped timing capacitor in the on-time block (caught by ton_typ), a dropped EN clear in the sequencer (caught by seq_reset) and a Via1 pad below the Metal1 minimum area in the layout script (caught by DRC). The fault that must move a figure of the model waits for the model.
 - The design-review runs (`make dr1`, `dr3`, `dr7`, `dr10`, `dr13`, `ton`, `zcd-corners`, `zcd-loop`, `zcd-replica`, `zcd-release`, `psw-s1`, `psw-fast-low-supply`, `psw-lo`, `psw-hi-low-vout`) are not run in CI. Their results are in `doc/design_review.rst` and the notes.
