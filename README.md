@@ -16,20 +16,20 @@ The blocks are at their second cut: the reference, the on-time generator and the
 
 ## Results
 
-Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit e045d91 with an empty HOME, on 8 cores: pytest 63 passed, signoff/merrin.toml ended SIGNOFF OPEN after 4,614 s of its spec group, signoff/merrin_zcd.toml ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass), and the whole run took 4,707 s. The commits after it change documents and pending reasons only. `sim` is `signoff sim` on the bench at the points given.
+Each figure names the run that made it and whether the level shifter and comparator were simulated as schematics or extracted from their layout. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c086759 with an empty HOME, on 8 cores: pytest 63 passed, signoff/merrin.toml ended SIGNOFF OPEN after 7,357 s of its spec group, signoff/merrin_zcd.toml ended SIGNOFF OPEN (DRC, LVS, extraction and the layout fault pass), and the whole run took 7,602 s. The commits after it change documents and pending reasons only. "CI on e045d91" is the same sign-off on commit e045d91, whose comparator layout had no p-taps above its NMOS groups and drew XMF5 whole (note on the DRC-clean core). `sim` is `signoff sim` on the bench at the points given.
 
 | row | limit | figure | where | netlist | run |
 |---|---|---|---|---|---|
-| eff_hi | at least 70% | 77.78% (tt, R_in 2616 Ohm, 99 of 100 cycles) and 75.68% (ff_hot, R_in 3261 Ohm, 98 of 100 cycles) | tt, ff_hot | extracted | CI, conv_hi |
-| eff_hi | at least 70% | fails at ss_cold, where the run stops with "timestep too small" at 74.2 us before a figure | ss_cold | extracted | CI (note on the oscillator's stop at the 0.74 mW point) |
-| function_typ | 2045 to 2500 Ohm | fails at tt: R_in 2616 Ohm, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in | tt | extracted | CI, conv_hi |
+| eff_hi | at least 70% | fails with no figure: the run stops with "timestep too small" at 50.3 us at tt (node vinr) and at 44.5 us at ff_hot (node lx1), and finds no operating point at ss_cold; none of the three stops is traced | every corner | extracted | CI, conv_hi |
+| eff_hi, earlier layout | at least 70% | 77.78% (tt, R_in 2616 Ohm, 99 of 100 cycles) and 75.68% (ff_hot, R_in 3261 Ohm, 98 of 100 cycles); ss_cold stopped at 74.2 us | tt, ff_hot | extracted | CI on e045d91, conv_hi (note on the oscillator's stop at the 0.74 mW point) |
+| function_typ | 2045 to 2500 Ohm | fails: no figure, as the tt run of conv_hi stops at 50.3 us; R_in 2616 Ohm on the earlier layout, because the extracted comparator trips late and the reverse current at the end of each off phase returns to V_in | tt | extracted | CI, and CI on e045d91, conv_hi |
 | eff_lo, function_corners, ctrl_power | 55%, 100 cycles, 4.2 uW | fail: each of their runs was ended by its 45-minute limit before a figure | all | extracted | CI |
 | eff_lo, short run | at least 55% | fails at ff_hot: 52.58% over 22 settled periods (R_in 30.61 kOhm, 22 of 22 cycles) | ff_hot | extracted | sim typ_lo, reservoir preset (below) |
 | eff_lo, cycles, ctrl power, short run | | 60.2%, 17 of 17 periods, 6.60 uW (R_in 25.45 kOhm, last 4 settled periods of 18) | tt | extracted | typ_lo (`make typ`) |
 | ctrl_power, by block | 4.2 uW in all | reference 487 nA, on-time 168 nA, oscillator 119.5 nA (and 166.5 nA from VDDD, on an earlier netlist of the same oscillator), level shifter 128 nA, comparator 211 to 219 nA of VDDA at 3.3 V | tt | schematic | block benches ref_start, blk_ton, blk_osc, blk_zcd |
-| rin_drift | -8% to +8% | -8.32% (ss_cold, -40 C, 3.6 V) to +7.26% (tt, 105 C, 2.2 V) | the 13 of 27 points that gave a figure | extracted | CI; every ff_hot point and ss_cold at 105 C stop or find no operating point |
-| zcd_residual | -10% to +15% | -21.0% to -11.3% (tt, 1.0 V), -34.6% to -26.0% (tt, 3.0 V), -40.2% (ss_cold, 3.0 V), -8.1% to -5.1% (ff_hot, 1.0 V), -32.3% to -31.1% (ff_hot, 3.0 V) | the 22 of 60 runs that gave a figure | extracted | CI; 38 runs found no operating point |
-| zcd_block (drawn core) | -10% to +15% | -14.2% to -39.8% over the corners and both V_out points | every corner | extracted | `signoff run signoff/merrin_zcd.toml` on the CI clone |
+| rin_drift | -8% to +8% | fails: -8.29% (ss_cold, -40 C, 3.6 V) to +8.08% (ss_cold, 105 C, 2.2 V) | the 15 of 27 points that gave a figure | extracted | CI; every ff_hot point, ss_cold at -40 C and 2.2 V, and tt at 105 C and 3.3 or 3.6 V stop or find no operating point |
+| zcd_residual | -10% to +15% | fails: -17.8% to -10.5% (tt, 1.0 V), -30.7% to -22.6% (tt, 3.0 V), -42.9% (ss_cold, 3.0 V, one run), -13.0% to -2.5% (ff_hot, 1.0 V), -34.0% to -28.1% (ff_hot, 3.0 V) | the 18 of 60 runs that gave a figure | extracted | CI; 42 runs found no operating point |
+| zcd_block (drawn core) | -10% to +15% | fails: -14.9% and -30.0% (tt), -20.3% and -39.5% (ss_cold), -14.0% and -26.3% (ff_hot), at V_out 1.0 and 3.0 V | every corner | extracted | `signoff run signoff/merrin_zcd.toml` on the CI clone |
 | ref_startup | at most 200 us | 96.8 to 105.4 us (30 samples), with each bias line ending in a diode-connected NMOS (the on-time line in two stacked) and VREF on one gate; wired to their blocks as at the top level, the lines carry more load and the reference settles later, which ref_start does not measure | tt | schematic | CI |
 | ref_stability | at least 55 deg | 74.9 to 80.4 deg (10 samples) | tt | schematic | CI |
 | zcmp_loop_gain (project) | at most 0.9 | fails on the extracted cell, where the bench prints no value because it reads device currents by instance name; 0.43 to 0.75 on the schematic | every corner | schematic | sim, zcd_loop |
@@ -39,7 +39,7 @@ Each figure names the run that made it and whether the level shifter and compara
 | seq_reset | 0 outputs | 0 | tt | RTL | CI, seq_rtl (Icarus) |
 | seq_routed | 0 violations | 0 | tt | routed | CI, seq_flow |
 | seq_slack | at least 0 ns | 0.2042 to 201.12 ns | slow and fast library corners | routed | CI, seq_flow |
-| eff_1u (stretch) | at least 40% | fails: the run stops with "timestep too small" at 275 us with 100 ns steps, before a figure | tt | extracted | CI |
+| eff_1u (stretch) | at least 40% | fails: the run stops with "timestep too small" at 341.3 us with 100 ns steps, before a figure | tt | extracted | CI |
 | model_agreement, model_charge, seq_bench | | not built | | | |
 
 At ff_hot the converter's R_in is about 30.6 kOhm against the 25.25 kOhm source, so from its 0.5 V preset the reservoir needs more periods to settle than a short run holds. The ff_hot short run was therefore `signoff sim signoff/merrin.toml typ_lo --corner ff_hot --at periods=18 --at vin=0.554 --at vsrc=1.0`, which presets the reservoir near its steady state of about 0.555 V and keeps the source at 1.0 V. The bench's post rejects that preset, so the efficiency was computed from the same raw file by `merrin.converter.efficiency` with V_in 0.5 V and R_s 25.25 kOhm, as the post would.
@@ -108,30 +108,30 @@ Each bench is a plain ngspice deck under `benches/`. The converter decks share `
 
 | bench | deck | prints | rows | runs | time of one run | total |
 |---|---|---|---|---|---|---|
-| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 66.2 min (tt, 107 periods) and 72.8 min (ff_hot, 135 periods), each 108 us; ss_cold stops after 39.5 min | 179 min |
+| conv_hi | benches/conv_hi.sp | eff_pct, rin_ohm, cycles, ctrl_uw, diode_ns per period | eff_hi, function_typ | 3 | 72.8 min (tt, stops at 50.3 us) and 70.1 min (ff_hot, stops at 44.5 us); ss_cold fails its operating point in 0.9 min | 144 min |
 | conv_lo | benches/conv_lo.sp | eff_pct, ctrl_uw, cycles, rin_ohm, diode_ns per period | eff_lo, function_corners, ctrl_power | 3 | 45 min (limit) | 135 min |
-| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 3.9 min, then "timestep too small" | 3.9 min |
-| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 1.7 to 8.6 min | 157 min |
-| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.4 to 2.5 min | 85 min |
-| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 1.4 to 1.6 min | 41 min |
-| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 2.3 min | 7 min |
-| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 0.3 min | 1.0 min |
-| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | under 0.1 min | 1.1 min |
-| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 10 | under 0.1 min | 0.1 min |
-| zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 10 | under 0.1 min (no value on the extracted cell) | 0.3 min |
+| conv_1u | benches/conv_1u.sp | as conv_lo, 40 cycles | eff_1u (stretch) | 1 | 12.5 min, then "timestep too small" | 12.5 min |
+| rin | benches/rin.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_drift | 27 | 3.8 to 19.1 min | 347 min |
+| zcd | benches/zcd.sp | residual_pct from the second cycle on | zcd_residual | 60 | 0.9 to 8.6 min | 202 min |
+| rin_code4 | benches/rin_code4.sp | rin_own_ohm, rin_ref_ohm, drift_pct | rin_code4_drift (project) | 27 | 2.8 to 5.4 min | 99 min |
+| osc_codes | benches/osc_codes.sp | f_khz and flat_pct per code | osc_flatness (project) | 3 | 6.8 to 7.1 min | 21 min |
+| blk_ton | benches/blk_ton.sp | ton_ns per pulse, done_idle_mv, power_nw | ton_idle_low, ton_typ, ton_power | 3 | 1.3 to 1.4 min | 3.9 min |
+| ref_start | benches/ref_start.sp | startup_us, vref_v, ib_na, qa_na, qb_na, ivdda_na | ref_startup | 30 | 0.1 to 0.2 min | 3.7 min |
+| ref_loop | benches/ref_loop.sp | pm_deg, ugf_hz, dc_db, vos_mv | ref_stability | 10 | under 0.1 min | 0.2 min |
+| zcd_loop | benches/zcd_loop.sp | loop_gain | zcmp_loop_gain | 10 | 0.1 min (no value on the extracted cell) | 0.9 min |
 | seq_rtl | benches/seq_reset.sv (Icarus) | unknowns, cycles, samples | seq_reset | 1 | under 0.1 min | under 0.1 min |
-| seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 0.9 min | 0.9 min |
-| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 45 s for its spec group |
+| seq_flow | `make seq-flow` | violations, slack_ns | seq_routed, seq_slack | 1 | 3.1 min | 3.1 min |
+| zcd_block | benches/zcd_block.sp, in signoff/merrin_zcd.toml | residual_pct | zcd_block | 6 | | 136 s for its spec group |
 | typ_hi, typ_lo | benches/conv_hi.sp, conv_lo.sp with `--at periods` | as conv_hi and conv_lo | none (`make typ`) | 2 | typ_lo 20.5 min at tt with ten runs at once; typ_hi with 1 ns steps stopped at 24.25 us, and with 0.5 ns steps ran 28 periods in 786 s of CPU, but its reservoir had not settled, so it printed no efficiency | |
 | blk_zcd, blk_osc, zcd_replica, ref_offset, ref_out, no_trip, supply_order, psw_s1, psw_lo | benches/ | see doc/design_review.rst | none (make dr1, dr3, dr7, dr10, dr13, zcd-corners, zcd-loop, zcd-replica, zcd-release, ton, psw-s1, psw-lo, psw-hi-low-vout) | | under 2 min each, psw_lo longer | |
 
-Times are from the CI run on commit e045d91. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 610 minutes against the plan's 480 CPU minutes, and the spec group took 4,614 s, so the whole `.ci/run` took 4,707 s (78.5 minutes) against the 75 minutes that the plan allows and the specification's aim of 30, which is missed. The converter decks print their transient CPU time and their accepted and rejected points in the run log (conv_hi at tt: 3,967 s and 278,292 accepted points).
+Times are from the CI run on commit c086759. Each run is one single-threaded ngspice, eight at a time on 8 cores, and its time is the span of its run folder's files; the conv_lo runs were ended by their limit. The runs add up to about 970 minutes against the plan's 480 CPU minutes, and the spec group took 7,357 s, so the whole `.ci/run` took 7,602 s (126.7 minutes) against the 75 minutes that the plan allows and the specification's aim of 30, which is missed. Every run took longer than in the CI run on e045d91 (610 minutes, 4,707 s in all), osc_codes too, whose netlist did not change between the two and which gave the same figures (6.8 to 7.1 min a run against 2.3), and conv_hi at tt took 72.8 min for 129,176 accepted points against 66.2 min for 278,292, so the same work took about 2 to 4 times as long in this run; the cause was not found. The converter decks print their transient CPU time and their accepted and rejected points in the run log.
 
 Efficiency is the energy into the storage capacitor, less the energy drawn from VDRV, over P_avail = V_in^2/R_s times a window of whole clock periods. The window starts at the first period after which the reservoir's stored energy changes by at most 1% of a period's available energy from one period to the next, and it must hold at least 20 periods, or the script fails.
 
 ### Simulator settings
 
-Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point, 0.5 ns in conv_hi and 1 ns in rin. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns. With them conv_hi ran its whole run at tt and ff_hot in CI, and stopped at 74.2 us at ss_cold. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
+Every converter run uses trapezoidal integration with reltol 1e-4 and a charge tolerance of 1e-16, with steps of at most 20 ns at the 10 uW point, 0.5 ns in conv_hi and 1 ns in rin. Trap was kept after 12-period runs at both points and every corner matched gear within 0.16% of a period's stored energy and 0.12 points of residual, with the same charge cycles (note on simulator settings). That comparison used 1 ns steps at the 0.74 mW point, but over a whole run at tt those stopped at a clock edge after 24 us, while trap and gear with 0.5 ns steps both ran 28 periods there, so conv_hi steps at most 0.5 ns. With them conv_hi ran its whole run at tt and ff_hot in CI on e045d91, and stopped at 74.2 us at ss_cold. In CI on c086759, whose comparator layout differs only by its added ties and XMF5 in two halves, it stopped at 50.3 us at tt and 44.5 us at ff_hot, and found no operating point at ss_cold, where the earlier netlist found it only by dynamic gmin stepping; these stops are not traced. rin keeps 1 ns steps, because at 0.5 ns its 27 runs would take about 400 CPU minutes, and its ff_hot runs stop near 2 us. No converter deck uses KLU, because it failed the operating point at ss_cold at both points. A 100 GOhm shunt from every node to ground (rshunt) and gmin of 1e-11 stay in every run. The shunt adds about 30 pA to the oscillator's code current for each bit that is on, which moves f per code at codes 4 to 8 by up to 1.8 points (note on the oscillator's fixed-current boundary), and it draws about 0.2% of the on-time block's bias through the gate nodes on its mirror line. The converter benches preset the oscillator's direction state for the operating point, and the measurement script fails a run whose storage capacitor or reservoir did not start at its preset voltage, because a failed operating point falls back to a transient one that drops the presets.
 
 ngspice restarts a failed Newton solve from the failed iterate, no device starts the retry from a prediction, and the kit's PSP models apply no voltage limiting, so one failed solve at any edge ends a run with "timestep too small", whatever element the message names (note on time points).
 

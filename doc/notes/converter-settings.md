@@ -28,3 +28,5 @@ The 100 GOhm shunt from every node (rshunt) and gmin of 1e-11 stay in every run.
 The 16 us comparison did not show that the 0.74 mW point holds for 107 periods. In the sign-off run on commit 3f5c844, with the fixed-current oscillator, conv_hi ran to its end at ff_hot but stopped with "timestep too small" at 24.25 us at tt and at 92.8 us at ss_cold. The tt stop is at a clock edge of the oscillator (note on the oscillator's stop at the 0.74 mW point). We then ran the same deck for 28 periods (29 us) at tt with 0.5 ns steps, once with gear and once with trap, on the netlist of that run. Both ran to the end: gear took 83,496 accepted points (13,415 rejected) and 904 s of transient CPU, trap 74,315 points (8,956 rejected) and 786 s, about 2,650 points and 28 s a period. So conv_hi now steps at most 0.5 ns. rin keeps 1 ns, because its 27 runs would take about 400 CPU minutes at 0.5 ns, and whether its ff_hot runs, which stop near 2 us, stop at the same clock edge was not traced. The ss_cold stop at 92.8 us was not rerun with 0.5 ns steps. In neither 28-period run had the reservoir settled, because R_in still rises period by period as the extracted comparator's late trip grows, so no efficiency was read from them.
 
 In the sign-off run on commit e045d91, conv_hi with 0.5 ns steps ran its whole 108 us at tt (107 periods, 3,967 s of transient CPU, 278,292 accepted points) and at ff_hot (135 periods), and stopped at 74.2 us at ss_cold.
+
+In the sign-off run on commit c086759, whose comparator layout differs from e045d91's only by p-taps above two NMOS groups and XMF5 drawn in two 20u halves (note on the DRC-clean core), conv_hi stopped with "timestep too small" at 50.3 us at tt (129,176 accepted points, node vinr named) and at 44.5 us at ff_hot (118,853 points, node lx1), and at ss_cold found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, with every node of the converter NaN. `signoff sim signoff/merrin.toml conv_hi --corner ss_cold --at periods=3` on commit 91af410, whose netlist is e045d91's, also failed the first Newton solve there but found the point by dynamic gmin stepping. So the hi point's operating point at ss_cold and its edges at tt and ff_hot turn on details as small as that layout change; none of the three stops is traced.
