@@ -20,7 +20,7 @@ NEAR_PITCH = 1.0  # wider for the nodes that the first tracks carry
 DEVICE_GAP = 1.0
 MATCHED_GAP = 0.1  # between the wells of matched units
 GROUP_GAP = 3.0
-LATCHUP_REACH = 20.0  # LU.a and LU.b: every part of a source or drain within 20 um of a tie; the script keeps 1 um in hand
+LATCHUP_REACH = 19.0  # LU.a and LU.b allow 20 um from any part of a source or drain to a tie; 1 um kept in hand
 
 # DEVICES, name type drain gate source bulk w l (um)
 LVLUP = [
@@ -365,26 +365,21 @@ class Drawing:
         end = x - gap
         if gap < DEVICE_GAP:
             self.box(THICKGATEOX, start + 1.5, -0.62, end, height + 0.62)
-        if kind == "n":
-            self.strip(start, -2.5, end, -2.0, well=False)
-            self.via1_drop(bulk, start + 0.25, -2.25)
-            if height + 2.0 > LATCHUP_REACH - 1.0:
-                # p-taps above and up the left end too, where a drain's top lies beyond the reach of the tie below
-                top = height + 1.0
-                self.strip(start, top, end, top + 0.5, well=False)
-                self.strip(start, -2.0, start + 0.5, top, well=False)
-                if (top + 2.0) / 2 > LATCHUP_REACH - 1.0:
-                    raise ValueError(f"NMOS {height} um wide at x={start:.3f} lies beyond the reach of its ties")
-        else:
-            # n-taps below, above and at the left end, so no P+ lies 20 um from a tie
-            top = height + 1.0
-            self.strip(start, -1.5, end, -1.0, well=True)
-            self.strip(start, top, end, top + 0.5, well=True)
-            self.strip(start, -1.0, start + 0.5, top, well=True)
-            self.via1_drop(bulk, start + 0.25, -1.25)
+        # tie strip below: p-taps 2 um under an NMOS group, n-taps 1 um under a PMOS group
+        well = kind == "p"
+        below = 1.0 if well else 2.0
+        top = height + 1.0
+        self.strip(start, -below - 0.5, end, -below, well=well)
+        self.via1_drop(bulk, start + 0.25, -below - 0.25)
+        # taps above and up the left end too: always in a well, and on the substrate where a drain's top
+        # lies beyond the reach of the tie below
+        if well or height + below > LATCHUP_REACH:
+            self.strip(start, top, end, top + 0.5, well=well)
+            self.strip(start, -below, start + 0.5, top, well=well)
+            if (top + below) / 2 > LATCHUP_REACH:
+                raise ValueError(f"{kind.upper()}MOS {height} um wide at x={start:.3f} lies beyond the reach of its ties")
+        if well:
             self.box(NWELL, start - 0.31, -1.81, end + 0.31, top + 0.81)
-            if (top + 1.0) / 2 > LATCHUP_REACH - 1.0:
-                raise ValueError(f"PMOS {height} um wide at x={start:.3f} lies beyond the reach of its ties")
         self.x = end + GROUP_GAP
 
     # R_OFF
